@@ -79,6 +79,8 @@ def main():
         text += f".param {p}\n"
     text += f".include {deck}\n.end\n"
     (run / "run.sp").write_text(text)
+    # the same dialect as signoff's runs: HSPICE-compatible parsing of the kit
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(proc.stdout + proc.stderr)
     sys.stdout.write(proc.stdout)
