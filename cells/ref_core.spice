@@ -10,12 +10,12 @@
 * sinks 12x its current in triode (forced-VREF sweep, doc/failures.md). With
 * M_C2 both pair devices see the same cascode at 1:12 density, so below the
 * PNP's turn-on the mirror always pushes current into VREF: one crossing.
-* Ports: VDD VSS VREF (~1.2 V), IBC, IBD (bias currents SUNK by this block,
+* Ports: VDD VSS VOUT (VREF after its filter, ~1.2 V), IBC, IBD (bias currents SUNK by this block,
 * roughly PTAT: IBC ~0.27 uA, IBD ~0.10 uA at tt 27 C).
 * Design equations: the paper's (26) to (33) and its Appendix 3:
 *   I_BG = N n vt ln(N(1+K1)) / R_A (31);  V_S1 = (1+K1) I_N1 R_A;
 *   I_DD(core) = I_N1 ((1+K1)(N+1) + M) = 18 I_N1.
-.subckt ref_core VDD VSS VREF IBC IBD
+.subckt ref_core VDD VSS VOUT IBC IBD
 
 * ---- PMOS mirror, one unit = I_N1 (~0.13 uA at tt 27 C). Unit W/L = 2/4:
 * the gate line's charge must come from M_C's zero-VGS current at start-up, so
@@ -182,4 +182,20 @@ xmbc8 ibc nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xmbd1 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbd2 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbd3 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- output filter (DR7): the core's VREF sags for ~1..2 us after a 1 V / 10 ns
+* VDD step (PMOS drain junctions couple the step into VREF, VG and S1, and the
+* sub-uA loop recovers slowly). R_F = 11 segments of the R_G unit (~2.05 Mohm)
+* and C_F = 1.8 pF (MIM 30 x 30 um) hold the comparator's input for tau ~3.7 us.
+xrf1  vref f1  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf2  f1   f2  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf3  f2   f3  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf4  f3   f4  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf5  f4   f5  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf6  f5   f6  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf7  f6   f7  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf8  f7   f8  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf9  f8   f9  vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf10 f9   f10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrf11 f10  vout vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcf   vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends ref_core

@@ -1,0 +1,36 @@
+# kudmon: make sim (the function bench at tt), make test (all of CI).
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test pytest signoff pending netlists blocks ref-dead clean
+
+# The main job: the whole monitor on the slow supply triangle at tt.
+sim:
+	$(SIGNOFF) sim signoff/kudmon.toml function --corner tt
+
+# All of CI: the project's tests, sign-off on every configuration, the open list.
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not built or not met yet"
+	@cat signoff/pending
+
+# Regenerate the divider netlist and its ratio table (committed outputs).
+netlists:
+	$(PYTHON) cells/divider.py
+
+# Recorded run outside CI (design review DR8): the reference's current held at
+# zero by the bench on a copy of the netlist; RST_N must stay low from 1.0 V.
+ref-dead:
+	$(PYTHON) tools/ref_dead.py --corner tt
+
+clean:
+	rm -rf build

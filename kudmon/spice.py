@@ -1,0 +1,88 @@
+"""Running the project's ngspice decks from its command benches.
+
+A command bench (benches/trimmed.py, benches/loop.py) writes decks that start
+with signoff's $SIGNOFF_HEADER (models, corner, temperature, mismatch sample)
+and $SIGNOFF_NETLIST (the leaf cells), then a deck of benches/. This module
+inlines a deck's `.include $ROOT/...` lines, runs ngspice in the run folder
+and reads the figures that the deck prints as `name = number`.
+
+A run that fails is an error, never a figure: ngspice's non-zero exit, an
+`Error` line, a measure that says `failed`, or an expected figure that is
+missing or not a number.
+"""
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or did not print a figure that was asked for."""
+
+
+def expand_includes(text, root=ROOT, depth=0):
+    """Inline every `.include $ROOT/PATH` line, recursively."""
+    if depth > 8:
+        raise SimulationError("includes nested more than 8 deep")
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if m:
+            path = pathlib.Path(root) / m.group(1)
+            if not path.is_file():
+                raise SimulationError(f"included file {m.group(1)} is missing")
+            out.append(f"* from {m.group(1)}")
+            out.append(expand_includes(path.read_text(), root, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def set_params(text, **params):
+    """Replace the deck's own `.param NAME=VALUE` lines for the names given."""
+    for name, value in params.items():
+        text, n = re.subn(rf"^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}",
+                          text, flags=re.M | re.I)
+        if n != 1:
+            raise SimulationError(f"the deck has {n} lines '.param {name}=...', not one")
+    return text
+
+
+def parse_figures(log, wanted):
+    """The figures named in `wanted` from ngspice's output, as floats."""
+    found = {}
+    for line in log.splitlines():
+        if re.search(r"\bfailed\b", line, re.I) or re.match(r"^\s*error\b", line, re.I):
+            raise SimulationError(f"ngspice: {line.strip()}")
+        m = FIGURE.match(line)
+        if m and m.group(1) in wanted:
+            if not NUMBER.match(m.group(2)):
+                raise SimulationError(f"figure {m.group(1)} is not a number: {m.group(2)!r}")
+            found[m.group(1)] = float(m.group(2))
+    missing = [w for w in wanted if w not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def run(deck, folder, name, wanted, timeout=1800):
+    """Write `deck` as FOLDER/NAME.sp, run ngspice there, return the wanted figures."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise SimulationError("ngspice is not installed") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from e
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode} (see {folder / name}.log)")
+    return parse_figures(log, wanted)
