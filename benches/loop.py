@@ -42,10 +42,10 @@ def main():
             "vdd vdd 0 {vdd}", "vbc ibc 0 2.0", "vbd ibd 0 2.0",
             "xref vdd 0 vref ibc ibd cg ref_core_loop",
             "lbrk vref cg 1e9", "cinj cg inj 1e9", "vinj inj 0 dc 0 ac 1",
-            ".ac dec 10 0.01 10",
-            ".meas ac gain find vr(vref) at=0.1",
-            ".meas ac gain_cg find vr(cg) at=0.1",
-            ".control", "run", ".endc", ".end", ""])
+            ".control", "ac dec 10 0.01 10",
+            "let t_ref = real(v(vref))", "let t_cg = real(v(cg))",
+            "meas ac gain find t_ref at=0.1", "meas ac gain_cg find t_cg at=0.1",
+            ".endc", ".end", ""])
         f = spice.run(deck, os.environ["SIGNOFF_DIR"], "loop", ["gain", "gain_cg"])
     except spice.SimulationError as e:
         sys.exit(f"loop.py: {e}")
