@@ -81,24 +81,25 @@ xcb   vdd pg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_pg pg vss 5f
 * estimated wire load: the gate line crosses the mirror array (~150 um of metal)
 
-* ---- native core. M_C: cascode, gate on VREF, W/L = 50/1 so that its
+* ---- native core. M_C: cascode, gate on VREF, W/L = 50/1.2 so that its
 * zero-VGS current (~0.35 uA tt, ~3 nA ss -40 C) charges the gate lines at
 * start-up: this current is the only start-up mechanism (no start-up circuit).
-xmc   pc   vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc   pc   vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* (L = 1.2, not 1.0: at L = 1.0 the card fails its pdits check at ff 105 C.)
 * M_C2: 12 units of M_C (1:12 like I_N1 : I_P4), gate and drain on VREF: keeps
 * M2's drain at M1's drain voltage at every current, removing the low state.
-xmcb1  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb2  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb3  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb4  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb5  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb6  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb7  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb8  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb9  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb10 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb11 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb12 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb1  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb2  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb3  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb4  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb5  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb6  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb7  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb8  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb9  vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb10 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb11 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb12 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * M1, M2: the native pair, equal W/L = 40/2 (80 um^2 each for Vth matching),
 * weak inversion at VGS = V_G - V_S ~ -0.1..-0.2 V under the card's Vth.
 xm1   d1 vg s1 vss sky130_fd_pr__nfet_05v0_nvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
