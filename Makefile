@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending netlists blocks ref-dead clean
+.PHONY: sim test pytest signoff pending netlists ref-dead dr-runs clean
 
 # The main job: the whole monitor on the slow supply triangle at tt.
 sim:
@@ -34,3 +34,12 @@ ref-dead:
 
 clean:
 	rm -rf build
+
+# Design-review runs outside CI (doc/design_review.rst), each one block at one
+# corner through tools/blocksim.py; results are recorded in that table.
+BLOCKSIM = $(PYTHON) tools/blocksim.py
+dr-runs: ref-dead
+	$(BLOCKSIM) benches/blocks/comparator_lowvdd.sp --corner ss_cold
+	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner tt
+	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner ss_cold --vdd 3.3
+	for c in 0 16 31; do $(BLOCKSIM) benches/blocks/divider_step.sp --corner ss_cold --param code=$$c --tag code$$c; done

@@ -1,0 +1,189 @@
+"""The benches' measures (benches/measure_*.spi) on signals with known answers.
+
+Each test builds a small deck of ideal sources that stand in for the monitor's
+nodes, appends the measure block exactly as the benches include it, runs
+ngspice through kudmon.spice and checks the figures: known values, the sign
+of a difference, both orders where a measure picks the worst, and a missing
+event, which must fail.
+"""
+import shutil
+
+import pytest
+
+from kudmon import spice
+
+
+
+def run(tmp_path, body, measure, wanted):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = "* synthetic signals\n" + body + "\n.control\ntran 10n {} 0 {}\n.endc\n".format(*body_span(body))
+    deck += f".include $ROOT/benches/{measure}\n.end\n"
+    return spice.run(spice.expand_includes(deck), tmp_path, "t", wanted)
+
+
+def body_span(body):
+    for line in body.splitlines():
+        if line.startswith("* span"):
+            _, _, stop, tmax = line.split()
+            return stop, tmax
+    raise AssertionError("test deck without a span line")
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+# --- function: falling and rising thresholds, hysteresis with its sign -----
+
+def function_deck(v_fall, v_rise):
+    # VDD: 3.3 V to 1 ms, down to 2.2 V at 2 ms, up to 3.3 V at 3 ms
+    t_f = 1e-3 + (3.3 - v_fall) / 1.1 * 1e-3
+    t_r = 2e-3 + (v_rise - 2.2) / 1.1 * 1e-3
+    rh = [(0, 1), (t_f - 1e-8, 1), (t_f + 1e-8, -1), (t_r - 1e-8, -1), (t_r + 1e-8, 1), (3e-3, 1)]
+    return "\n".join([
+        "* span 3m 1u",
+        "vdd vdd 0 " + pwl([(0, 3.3), (1e-3, 3.3), (2e-3, 2.2), (3e-3, 3.3)]),
+        "vrh rh 0 " + pwl(rh),
+        "vtfrom tfrom 0 0.5m"])
+
+
+def test_function_known_thresholds(tmp_path):
+    f = run(tmp_path, function_deck(2.50, 2.56), "measure_function.spi",
+            ["vfall_v", "vrise_v", "hyst_mv"])
+    assert f["vfall_v"] == pytest.approx(2.50, abs=2e-3)
+    assert f["vrise_v"] == pytest.approx(2.56, abs=2e-3)
+    assert f["hyst_mv"] == pytest.approx(60, abs=3)
+
+
+def test_function_negative_hysteresis_keeps_its_sign(tmp_path):
+    f = run(tmp_path, function_deck(2.56, 2.50), "measure_function.spi", ["hyst_mv"])
+    assert f["hyst_mv"] == pytest.approx(-60, abs=3)
+
+
+def test_function_without_a_crossing_fails(tmp_path):
+    body = "\n".join(["* span 3m 1u",
+                      "vdd vdd 0 " + pwl([(0, 3.3), (1e-3, 3.3), (2e-3, 2.2), (3e-3, 3.3)]),
+                      "vrh rh 0 1", "vtfrom tfrom 0 0.5m"])
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, body, "measure_function.spi", ["hyst_mv"])
+
+
+# --- threshold --------------------------------------------------------------
+
+def test_threshold_known_crossing(tmp_path):
+    body = function_deck(2.47, 2.53).replace("vtfrom tfrom 0 0.5m", "vtfrom tfrom 0 0.5m")
+    f = run(tmp_path, body, "measure_threshold.spi", ["vth_fall_v"])
+    assert f["vth_fall_v"] == pytest.approx(2.47, abs=2e-3)
+
+
+# --- step: assertion delay --------------------------------------------------
+
+def step_deck(delay, released=True):
+    t_ev = 10e-6
+    rh0 = 1 if released else -1
+    return "\n".join([
+        "* span 12u 5n",
+        "vrh rh 0 " + pwl([(0, rh0), (t_ev, rh0), (t_ev + delay, -1), (12e-6, -1)]),
+        "vrt rt 0 " + pwl([(0, 1), (t_ev + delay - 1e-9, 1), (t_ev + delay + 1e-9, -1), (12e-6, -1)]),
+        "vtev tev 0 10u"])
+
+
+def test_step_known_delay(tmp_path):
+    f = run(tmp_path, step_deck(300e-9), "measure_step.spi", ["assert_ns"])
+    assert f["assert_ns"] == pytest.approx(300, abs=3)
+
+
+def test_step_twice_the_delay_reads_twice(tmp_path):
+    f = run(tmp_path, step_deck(600e-9), "measure_step.spi", ["assert_ns"])
+    assert f["assert_ns"] == pytest.approx(600, abs=3)
+
+
+def test_step_not_released_before_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, step_deck(300e-9, released=False), "measure_step.spi", ["assert_ns"])
+
+
+def test_step_never_asserted_fails(tmp_path):
+    body = "\n".join(["* span 12u 5n", "vrh rh 0 1", "vrt rt 0 1", "vtev tev 0 10u"])
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, body, "measure_step.spi", ["assert_ns"])
+
+
+# --- droop: lowest RST_N ----------------------------------------------------
+
+def test_droop_known_minimum(tmp_path):
+    body = "\n".join([
+        "* span 20u 5n",
+        "vrh rh 0 1",
+        "vrst rst_n 0 " + pwl([(0, 3.3), (10e-6, 3.3), (10.05e-6, 2.2), (10.2e-6, 3.3), (20e-6, 3.3)]),
+        "vtev tev 0 10u"])
+    f = run(tmp_path, body, "measure_droop.spi", ["rst_min_v"])
+    assert f["rst_min_v"] == pytest.approx(2.2, abs=5e-3)
+
+
+# --- ramp: the worse of the two holds, in both orders; release --------------
+
+def ramp_deck(k_up, k_dn):
+    """VDD 0 -> 3.6 V in 10 us, held to 100 us, down to 0 V at 110 us; slow ramp
+    2.2 -> 2.9 V from 140 to 840 us. RST_N = k(t) x VDD: k_up while held on
+    the way up (release at 8 us, VDD = 2.88 V), k_dn after the assertion at
+    105 us, released on the slow ramp at 2.6 V."""
+    t_rel_slow = 140e-6 + (2.6 - 2.2) / 0.7 * 700e-6
+    k = [(0, k_up), (8e-6, k_up), (8.01e-6, 1), (105e-6, 1), (105.01e-6, k_dn), (130e-6, k_dn),
+         (130.01e-6, 0.02), (t_rel_slow, 0.02), (t_rel_slow + 1e-8, 1), (840e-6, 1)]
+    rr = [(0, 1), (7.99e-6, 1), (8e-6, -1), (104.99e-6, -1), (105e-6, 1), (840e-6, 1)]
+    return "\n".join([
+        "* span 840u 100n",
+        "vdd vdd 0 " + pwl([(0, 0), (10e-6, 3.6), (100e-6, 3.6), (110e-6, 0), (120e-6, 0),
+                            (140e-6, 2.2), (840e-6, 2.9)]),
+        "vk k 0 " + pwl(k),
+        "brst rst_n 0 v='v(k)*v(vdd)'",
+        "brh rh 0 v='v(rst_n) - 0.5*v(vdd)'",
+        "brt rt 0 v='v(rst_n) - 0.1*v(vdd)'",
+        "vrr rr 0 " + pwl(rr),
+        "vthold thold 0 100u", "vtslow tslow 0 140u"])
+
+
+def test_ramp_worst_is_the_hold_on_the_way_down(tmp_path):
+    f = run(tmp_path, ramp_deck(0.05, 0.08), "measure_ramp.spi", ["held_ratio", "release_mv"])
+    assert f["held_ratio"] == pytest.approx(0.08, abs=2e-3)
+    assert f["release_mv"] == pytest.approx(280, abs=5)
+
+
+def test_ramp_worst_is_the_hold_on_the_way_up(tmp_path):
+    f = run(tmp_path, ramp_deck(0.08, 0.05), "measure_ramp.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(0.08, abs=2e-3)
+
+
+# --- startup: VREF on the ramp against settled ------------------------------
+
+def test_startup_known_error(tmp_path):
+    body = "\n".join([
+        "* span 100u 100n",
+        "vdd vdd 0 " + pwl([(0, 0), (10e-6, 3.6), (100e-6, 3.6)]),
+        ".subckt stand_in",
+        "vv vref 0 " + pwl([(0, 0), (6.8e-6, 1.1), (20e-6, 1.2), (100e-6, 1.2)]),
+        ".ends stand_in",
+        "xdut stand_in", "vtend tend 0 100u"])
+    f = run(tmp_path, body, "measure_startup.spi", ["vref_err_pct"])
+    assert f["vref_err_pct"] == pytest.approx(100 * 0.1 / 1.2, abs=0.3)
+
+
+# --- idd: mean current, only when released ----------------------------------
+
+def idd_deck(released):
+    return "\n".join([
+        "* span 100u 1u",
+        "vdd vdd 0 3.3", "vam vdd n 0", "rl n 0 1k",
+        f"vrh rh 0 {1 if released else -1}", "vtend tend 0 100u"])
+
+
+def test_idd_known_current(tmp_path):
+    f = run(tmp_path, idd_deck(True), "measure_idd.spi", ["idd_ua"])
+    assert f["idd_ua"] == pytest.approx(3300, rel=1e-3)
+
+
+def test_idd_not_released_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, idd_deck(False), "measure_idd.spi", ["idd_ua"])

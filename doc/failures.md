@@ -1,0 +1,130 @@
+# Design failures
+
+Each failure met while designing kudmon, with its cause and its fix (or why it
+is still open). Runs are named by bench and corner; "block bench" means a deck
+under benches/blocks/ run with tools/blocksim.py, "signoff sim" the sign-off
+command's single-bench run on the schematic.
+
+## ref_core
+
+1. **Second stable point at ss -40 C.** Forced-VREF sweep (current into VREF
+   against a forced VREF, as the native-NMOS bandgap paper's Figure 5-c): the
+   paper's Figure 3 built as drawn crossed zero three times at ss_cold (near
+   0.03 V, 0.42 V and 1.11 V), the lowest a stable state. Cause: the kit's
+   native has a positive threshold (about +0.15 V at tt, +0.3 V at ss -40 C),
+   so at low VREF M_C chokes M1 while M2, with its drain on VREF, sinks 12x
+   M_C's current in triode. The paper's start-up argument needs the native to
+   carry more than I_N1 at VGS = 0. Widening M_C 24x only moved the low state.
+   Fix: M_C2, a native cascode on M2's drain with its gate on VREF, 12 units
+   of M_C: both pair devices see the same cascode at 1:12 current, so below
+   the PNP's turn-on the mirror always pushes current into VREF. After the
+   fix: one crossing at tt, ss_cold and ff_hot.
+2. **Line regulation 43 mV from 2.4 to 3.55 V (tt).** Cause: the diode M3
+   sits at VSD = VSG while M4 sees VDD - VREF; the mirror error reaches I_BG
+   amplified 7x (I_BG = I_P4 - I_N2 with I_P4 = 12 I_N1). Fix: a PMOS cascode
+   on every mirror leg, gate line PC = PG - I_N1 R_C. After: 1.1 mV (tt),
+   1.6 mV (ss_cold) over the same range (block bench ref_core_op).
+3. **TC turned CTAT after the cascodes** (VREF 1.169 V, -30 mV over
+   -40..105 C). Cause: the mirror's VDD-dependent error had been adding a
+   PTAT-like share. Fix: R_G from 12 to 13 segments: VREF 1.210 V at tt,
+   within 9 mV over -40..105 C.
+4. **Native card fails at L = 1.0 um, ff 105 C** ("pdits is negative", the
+   whole ff_hot run aborted). Fix: M_C and M_C2 at L = 1.2 um. The divider's
+   natives (L = 0.9 um) and the others are in bins that pass.
+5. **Start-up slower than the 10 us ramp (open).** The only start-up current
+   is M_C's zero-VGS current (the design has no start-up circuit), limited
+   further by M1 at VG = 0 and R_A: about 45 nA at tt and about 1 nA at
+   ss -40 C, against some 0.7 pF of gate line to charge by about 1 V.
+   Mirror units were shrunk to W/L = 2/4 and M_C widened to 50 um; at tt the
+   core settles about 17 us into the 10 us ramp (signoff sim startup at tt:
+   vref_err_pct 98 % at tramp = 10 us). A capacitive kick from the gate line
+   to VSS would start it but is a start-up circuit by another name and
+   undoes the bootstrap that a falling step needs (DR7). Listed in
+   signoff/pending.
+6. **A 1 V / 10 ns falling step sags VREF by 0.48 V for about 1 us (tt).**
+   Block bench ref_core_step. Cause: the PMOS drain junctions couple the step
+   into VREF, VG and S1 and the cascode gate line PC lags the supply; the
+   sub-uA loop then takes about 1 us to recover. Adding 1 pF on VG and VREF
+   only halved it (and slowed start-up); a 0.2 pF bootstrap from PC to PG did
+   nothing. Fix: an RC output filter (R_F 2.05 Mohm, C_F 1.8 pF MIM, tau about
+   3.7 us), so the comparator sees a sag of 87 mV. The core's own sag stays.
+
+## Whole monitor
+
+7. **Reset released at VDD = 1.25 V on the 1 ms ramp (tt; open).** signoff
+   sim ramp at tt, tramp = 1 ms: held_ratio 1.01. Between about 1.0 and
+   1.7 V the reference has no headroom (VREF reaches 1.2 V only from
+   VDD = 1.9 V) while the comparator and the deglitch already have bias and
+   read TAP > VREF as a good supply; the native hold in rst_out ends at
+   |Vtp| + Vtn (1.26 V tt, 0.92 V ff_hot, 1.67 V ss -40 C). The plan leaves
+   this window to the native hold, which does not reach it at any corner.
+   A Vth-stack detector cannot place its threshold between the highest
+   headroom limit (about 1.75 V, ff_hot) and the lowest trip (2.25 V) at
+   every corner. The cure needs a reference-valid signal from ref_core
+   (a replica of its own headroom) gating the reset; that changes the
+   block's ports and goes through design review first. Listed in
+   signoff/pending.
+
+## Benches
+
+8. **Measures evaluated twice.** A netlist .tran with a .control `run` ran the
+   analysis twice in batch mode, and the second pass of a `.meas ... param=`
+   printed `failed`. Fix: every deck runs its analysis from .control, and
+   every measure is a control-mode `meas`.
+9. **`when v(a)=v(b)` stops ngspice** ("Cannot compute substitute") in the
+   HSPICE-compatible mode that signoff runs. Fix: difference nodes in the
+   harness (rh = RST_N - VDD/2, rt = RST_N - VDD/10) measured against 0.
+10. **A meaningless release check.** `when v(rh)=0 rise=1` found RST_N
+    crossing VDD/2 at 165 ns, as VDD leaves 0 V. Fix: RST_N's level 0.1 us
+    before the step or droop, and no figure unless it is released.
+
+## divider
+
+11. **Mux strays misjudged:** the first compensation left the held taps 5.5 mV
+    high for microseconds and TAP dipped 18 mV: the "on" pass devices' gates
+    couple VDD into the string. Fix: the generator models each device's
+    junction, overlap, channel and body terms and balances TAP with its path.
+12. **Mux too narrow:** at W = 2 um the path was 29..35 kohm and TAP took 34 ns
+    to settle at ff_hot, code 0. Fix: W = 4 um.
+13. **Middle of the trim section unheld:** code 16 was 12..15 mV low 20 ns
+    after the edge. Fix: a third held tap at code 16.
+14. **End taps too small:** with 3 pF, code 0 stayed 5 mV high for 300 ns.
+    Fix: 6 pF at taps 0 and 31.
+15. **Bench parameters:** a deck's own `.param code` overrode the command
+    line's, and a control-section name collided with node t0. Fix: code is a
+    required parameter; t0 renamed.
+16. **Open:** the codes span 2.255..2.707 V (VREF -9.8 % .. +8.3 %), not
+    +-10 %; hysteresis settles with the string's slow mode (2..3 us to half).
+
+## comparator
+
+17. **No-bias default, first version:** a PMOS mirror copy held the detect node
+    high against a native leaker; with IB = 0 the unbiased diode sat 90 mV
+    below VDD for tens of us and its copy out-leaked the native. Fix: natives
+    at VGS = 0 pull PD up, MKD (a copy of the load diode) pulls it down.
+18. **Power-up divider too small:** with PD's capacitive divider at 0.37, OUT
+    was low at ss_cold from 2.0 to 2.7 V. Fix: 0.5.
+19. **Offset sigma 3.34 mV** with a 2/8 load and a 70/0.7 pair. Fix: 0.7/11
+    load, 80/0.8 pair: 2.78 mV (80 samples, tt).
+20. **Systematic offset** +4.5 mV (tt), +8.7 mV (ff_hot) with M5 at a higher
+    density than the load. Fix: M5 at the load's current density.
+21. **Second-stage load at L = 0.5 um** doubled its current (4.5 uA BAD) and
+    gave -20 mV offset. Fix: L = 1 um.
+
+## deglitch and rst_out
+
+22. **Delay spread:** a starved mirror alone gave 2.4:1 over corners. Fix: a
+    switched resistor path in parallel (its current rises with VDD, as the
+    Schmitt trip does) and a skewed Schmitt: 112..229 ns over all runs.
+23. **Bias detect at ss -40 C:** one mirror unit against NMOS leakage left OUT
+    low with IB = 0. Fix: a wide PMOS against a stack of 15 long NMOS.
+24. **Bias detect on ramps:** the stack's gates on the bias line let the detect
+    node ride up with VDD; with no bias RST_N released near 1.9 V (1 ms) and
+    2.4 V (10 us). Fix: stack gates on VDD, 0.13 pF MIM from the node to VSS.
+25. **Native leakage:** W/L = 10/0.9 leaked 8.4 uA at ff_hot with VGS = 0.
+    Fix: W/L = 8/4, 0.14 uA.
+26. **Released current:** a 3 Mohm gate pull-up draws 1.1 uA at 3.3 V. Fix:
+    4.3 Mohm.
+27. **Hold with IN low at 1.0 V:** the input inverter turned the release NMOS
+    on. Fix: a diode-connected PMOS in the inverter's pull-up; the hold still
+    ends at |Vtp| + Vtn (see 7).
