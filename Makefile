@@ -41,5 +41,5 @@ BLOCKSIM = $(PYTHON) tools/blocksim.py
 dr-runs: ref-dead
 	$(BLOCKSIM) benches/blocks/comparator_lowvdd.sp --corner ss_cold
 	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner tt
-	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner ss_cold --vdd 3.3
+	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner ss_cold
 	for c in 0 16 31; do $(BLOCKSIM) benches/blocks/divider_step.sp --corner ss_cold --param code=$$c --tag code$$c; done

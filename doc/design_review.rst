@@ -50,19 +50,19 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        gates from each TRIM bit and its local inverter.
      - step.assert_ns; divider alone on the step at ss_cold, codes 0, 16, 31
        (make dr-runs).
-     - assert_ns 401.6 ns at tt (signoff sim step, schematic, trimmed code
-       15). Divider alone at ss_cold: TAP within 5 mV of final 11.4, 9.9 and
-       12.9 ns after the edge for codes 0, 16, 31 (block bench divider_step,
-       0.15 pF load). The divider-plus-comparator run at ss_cold is not run
-       yet.
+     - assert_ns 441.5 ns at tt, 657.7 ns at ss_cold (signoff run, step
+       with the trimmed code). Divider alone at ss_cold: TAP within 5 mV of
+       final 11.4, 9.9 and 12.9 ns after the edge for codes 0, 16, 31 (make
+       dr-runs, block bench divider_step, 0.15 pF on TAP). The divider-plus-
+       comparator run at ss_cold is not run yet.
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
      - L
      - Compensated divider: MIM pairs hold taps 0, 16 and 31 (6, 3, 6 pF),
        15.1 pF in all, corrected by the generator for device strays.
      - step and droop rows.
-     - assert_ns 401.6 ns (limit 500), rst_min_v 2.86 V (limit 2.07) at tt
-       (signoff sim step and droop, schematic).
+     - assert_ns 441.5 ns (limit 500), rst_min_v 2.86 V (limit 2.07) at tt
+       (signoff run, schematic); droop met at all three corners.
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
      - L
@@ -78,9 +78,11 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        without bias.
      - Comparator alone at ss, -40 C, INP = 1.25 V, VDD 2.30..2.60 V (make
        dr-runs); function at ss_cold.
-     - Not recorded under the make target yet. Block bench comparator_lowvdd
-       at ss_cold, run while designing: the trip moved 0.12 mV from 2.60 to
-       2.45 V. function.vfall_v 2.351 V at ss_cold (signoff sim function).
+     - Comparator alone at ss_cold (make dr-runs, block bench
+       comparator_lowvdd): trip -1.22, -1.34, -1.44, -2.84 mV at 2.60, 2.45,
+       2.40, 2.30 V, so it moves 0.12 mV from 2.60 to 2.45 V; OUT is high with
+       INM = 1.18 V at 2.45 and 2.30 V. function.vfall_v 2.351 V at ss_cold
+       (signoff run).
    * - DR7
      - A 1 V / 10 ns step starves the mirror's gate line and every leg.
      - L
@@ -88,9 +90,10 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        an RC filter on VREF (2.05 Mohm, 1.8 pF).
      - ref_core alone on the step, VREF and IBC recorded (make dr-runs);
        step.assert_ns.
-     - Partly: the core's VREF still sags 0.48 V for about 1 us, the filtered
-       output 87 mV (block bench ref_core_step, tt); IBC falls to about half.
-       The ss_cold run is not recorded yet.
+     - Partly (make dr-runs, block bench ref_core_step): the core's VREF
+       sags 344 mV (tt) and 339 mV (ss_cold) for about 1 us, the filtered
+       output 87 and 84 mV; IBC falls to 48 % (tt) and 34 % (ss_cold) of its
+       value. This slows the comparator: BAD 240 ns after the step at tt.
    * - DR8
      - A lagging or starved reference reads as a good supply.
      - L
