@@ -41,13 +41,15 @@ command's single-bench run on the schematic.
    to VSS would start it but is a start-up circuit by another name and
    undoes the bootstrap that a falling step needs (DR7). Listed in
    signoff/pending.
-6. **A 1 V / 10 ns falling step sags VREF by 0.48 V for about 1 us (tt).**
-   Block bench ref_core_step. Cause: the PMOS drain junctions couple the step
+6. **A 1 V / 10 ns falling step sags the core's VREF by 0.34 V for about 1 us
+   (tt and ss_cold; block bench ref_core_step, make dr-runs).** Cause: the PMOS drain junctions couple the step
    into VREF, VG and S1 and the cascode gate line PC lags the supply; the
    sub-uA loop then takes about 1 us to recover. Adding 1 pF on VG and VREF
    only halved it (and slowed start-up); a 0.2 pF bootstrap from PC to PG did
    nothing. Fix: an RC output filter (R_F 2.05 Mohm, C_F 1.8 pF MIM, tau about
-   3.7 us), so the comparator sees a sag of 87 mV. The core's own sag stays.
+   3.7 us), so the comparator sees a sag of 87 mV (84 mV at ss_cold). The
+   core's own sag stays, and IBC falls to 48 % (tt) and 34 % (ss_cold) with
+   it, which slows the comparator (assert_delay 657.7 ns at ss_cold; open).
 
 ## Whole monitor
 
