@@ -187,3 +187,29 @@ def test_idd_known_current(tmp_path):
 def test_idd_not_released_gives_no_figure(tmp_path):
     with pytest.raises(spice.SimulationError):
         run(tmp_path, idd_deck(False), "measure_idd.spi", ["idd_ua"])
+
+
+# --- reference-dead run: the largest RST_N/VDD from 1.0 V on ------------------
+
+def hold_deck(bump):
+    """VDD 0 -> 3.6 V in 1 ms; RST_N = 0.02 x VDD but for a bump to `bump` x VDD
+    at 0.5 ms (VDD = 1.8 V), and 0.5 x VDD before VDD reaches 1.0 V."""
+    k = [(0, 0.5), (0.26e-3, 0.5), (0.265e-3, 0.02), (0.49e-3, 0.02), (0.5e-3, bump),
+         (0.51e-3, 0.02), (1.05e-3, 0.02)]
+    return "\n".join([
+        "* span 1.05m 1u",
+        "vdd vdd 0 " + pwl([(0, 0), (1e-3, 3.6), (1.05e-3, 3.6)]),
+        "vk k 0 " + pwl(k), "brst rst_n 0 v='v(k)*v(vdd)'",
+        ".subckt stand_in", "vv vref 0 " + pwl([(0, 0), (1e-3, 0.3), (1.05e-3, 0.3)]),
+        ".ends stand_in", "xdut stand_in", "vtend tend 0 1.05m"])
+
+
+def test_hold_ignores_below_one_volt_and_finds_the_bump(tmp_path):
+    f = run(tmp_path, hold_deck(0.3), "measure_hold.spi", ["held_ratio_dead", "vref_max_dead"])
+    assert f["held_ratio_dead"] == pytest.approx(0.3, abs=0.01)
+    assert f["vref_max_dead"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_hold_without_a_bump_reads_the_floor(tmp_path):
+    f = run(tmp_path, hold_deck(0.02), "measure_hold.spi", ["held_ratio_dead"])
+    assert f["held_ratio_dead"] == pytest.approx(0.02, abs=0.005)

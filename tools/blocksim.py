@@ -75,9 +75,11 @@ def main():
     run = ROOT / "build" / "blocks" / deck.stem / (a.corner + (f"-{a.tag}" if a.tag else ""))
     run.mkdir(parents=True, exist_ok=True)
     text = f"* {deck.name} at {a.corner}\n" + header(corner, temp, vdd)
+    text += f".include {deck}\n"
+    # after the deck, so that a value given here wins over the deck's default
     for p in a.param:
         text += f".param {p}\n"
-    text += f".include {deck}\n.end\n"
+    text += ".end\n"
     (run / "run.sp").write_text(text)
     # the same dialect as signoff's runs: HSPICE-compatible parsing of the kit
     (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")

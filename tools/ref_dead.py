@@ -21,16 +21,12 @@ DECK = """* DR8: the whole monitor with the reference's current held at zero
 .param code=16
 .include {harness}
 vsup sup 0 pwl(0 0 1m 3.6 1.05m 3.6)
-.tran 200n 1.05m 0 1u
+vtend tend 0 1.05m
 .control
 save v(vdd) v(rst_n) v(xdut.vref)
-run
-let ratio = v(rst_n)/v(vdd)
-meas tran t1v when v(vdd)=1.0 rise=1
-meas tran held_ratio_dead max ratio from=$&t1v to=1.05m
-meas tran vref_max_dead max v(xdut.vref) from=$&t1v to=1.05m
-print held_ratio_dead vref_max_dead
+tran 200n 1.05m 0 1u
 .endc
+.include {measure}
 .end
 """
 
@@ -56,7 +52,8 @@ def main():
         ".include $ROOT/cells/kudmon.spice", cells)
     (out / "benches" / "harness.spi").write_text(harness)
     deck = out / "benches" / "ref_dead.sp"
-    deck.write_text(DECK.format(harness=out / "benches" / "harness.spi"))
+    deck.write_text(DECK.format(harness=out / "benches" / "harness.spi",
+                               measure=ROOT / "benches" / "measure_hold.spi"))
     proc = subprocess.run([sys.executable, str(ROOT / "tools" / "blocksim.py"), str(deck),
                            "--corner", a.corner], capture_output=True, text=True)
     sys.stdout.write(proc.stdout)
