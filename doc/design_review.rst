@@ -31,7 +31,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        the table with (1-k)/(1-k/r).
      - tests/test_divider_ratios.py (k = 0.0212, r = 0.48: 60 +- 1 mV at
        VREF = 1.2 V); function.hyst_mv.
-     - pytest passes; hyst_mv 64.0 mV (signoff sim function, schematic, tt).
+     - pytest passes; hyst_mv 63.6 mV (signoff run, schematic, tt).
    * - DR2
      - Start-up at tramp = 10 us: R_G of 22 Mohm without M6 has a
        distributed tau of about 30 us.
@@ -40,7 +40,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        width.
      - startup.vref_err_pct (10 us, 1 ms); ramp rows.
      - Not met: the core settles about 17 us into the 10 us ramp at tt
-       (vref_err_pct 98 %, signoff sim startup, schematic, tt). R_G's RC is
+       (vref_err_pct 98 %, signoff run, schematic, tt). R_G's RC is
        no longer the limit; the zero-VGS start current of the positive-Vth
        native is (doc/failures.md, 5). Pending.
    * - DR3
@@ -103,7 +103,8 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        zero by the bench on a copy of the netlist (make ref-dead).
      - Reference held at zero: RST_N/VDD at most 0.024 (tt), 0.028 (ss_cold),
        0.022 (ff_hot) from 1.0 to 3.6 V (make ref-dead). held_ratio 0.058 on
-       the 10 us ramp but 1.01 on the 1 ms ramp at tt: a live reference
+       the 10 us ramp up (0.103 on the way down) but 1.09 on the 1 ms ramp
+       at tt (signoff run): a live reference
        without headroom (see K3). Pending.
    * - DR9
      - A single 27 C trim leaves a PTAT-shaped error from mirror and R_A/R_B
@@ -114,7 +115,8 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - vth_fall_mismatch (16 samples); 300-sample ref_core run at -40, 27,
        105 C.
      - The 300-sample run is not run yet. vth_fall without mismatch at tt:
-       2.489, 2.496, 2.478 V at -40, 27, 105 C (signoff sim trim, schematic).
+       2.488, 2.496, 2.478 V at -40, 27, 105 C (signoff run, schematic, tt);
+       met at ss_cold and ff_hot too.
    * - DR10
      - The model reads VREF at the corner's supply; the circuit trips at
        2.5 V.
@@ -134,7 +136,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - B
      - M_C, M_C2 at L = 1.2 um.
      - function at ff_hot.
-     - vfall_v 2.539 V, hyst_mv 64.2 mV (signoff sim function, ff_hot).
+     - vfall_v 2.539 V, hyst_mv 64.2 mV (signoff run, function at ff_hot).
    * - K3
      - 1 ms ramp at tt: between VDD 1.0 and about 1.7 V the reference has
        no headroom while the comparator and deglitch have bias, so TAP >
@@ -144,7 +146,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        headroom) gating the reset, which changes ref_core's ports and is
        reviewed before it is built.
      - ramp.held_ratio at 1 ms.
-     - held_ratio 1.01 at tt (signoff sim ramp). Pending.
+     - held_ratio 1.09 at tt (signoff run, 1 ms ramp). Pending.
    * - C1
      - TRIM pins read 0 before the trim source loads; code 0 at an end of the
        range can hold the chip in reset at 2.7 V or release it at 2.29 V.
@@ -154,8 +156,8 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        code and must load without RST_N released (README, cells/kudmon.spice).
      - tests/test_trim.py (pins of code 16 are 00000); every bench drives
        the pins as code XOR 16 (benches/harness.spi).
-     - Fixed; function at tt with all-zero pins gives 2.514 V (signoff sim
-       function, schematic, tt).
+     - Fixed; function at tt with all-zero pins gives 2.514 V (signoff run,
+       schematic, tt).
    * - C2
      - Step and droop at the untrimmed code see another overdrive than the
        shipped, trimmed part.
@@ -163,5 +165,5 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Step and droop run with the code that kudmon.trim returns for the
        corner's own 27 C reading (benches/trimmed.py).
      - step.assert_ns, droop.rst_min_v.
-     - Fixed; tt: reading 2.513 V, code 15, assert_ns 401.6 ns (signoff sim
-       step, schematic).
+     - Fixed; tt: reading 2.513 V, code 15, assert_ns 441.5 ns (signoff run,
+       schematic).
