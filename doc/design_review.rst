@@ -72,7 +72,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Not met at tt: release at 3.6 V, 1022 mV late, because the reference
        starts late (DR2). Release on the 1 ms ramp: 5.8 mV late (tt). Pending.
    * - DR6
-     - Comparator headroom at ss -40 C with |VGS| 1.12 V.
+     - Comparator headroom at ss -40 C with the pair's VGS magnitude 1.12 V.
      - L
      - PMOS pair W/L 80/0.8 in its own well, weak inversion; default BAD
        without bias.
@@ -140,7 +140,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
    * - K3
      - 1 ms ramp at tt: between VDD 1.0 and about 1.7 V the reference has
        no headroom while the comparator and deglitch have bias, so TAP >
-       VREF reads as good; the native hold ends at |Vtp| + Vtn (1.26 V tt).
+       VREF reads as good; the native hold ends at the sum of the PMOS and NMOS thresholds (1.26 V tt).
      - B
      - None yet: needs a reference-valid signal (a replica of ref_core's
        headroom) gating the reset, which changes ref_core's ports and is
