@@ -35,9 +35,13 @@ command's single-bench run on the schematic.
    is M_C's zero-VGS current (the design has no start-up circuit), limited
    further by M1 at VG = 0 and R_A: about 45 nA at tt and about 1 nA at
    ss -40 C, against some 0.7 pF of gate line to charge by about 1 V.
-   Mirror units were shrunk to W/L = 2/4 and M_C widened to 50 um; at tt the
-   core settles about 17 us into the 10 us ramp (signoff sim startup at tt:
-   vref_err_pct 98 % at tramp = 10 us). A capacitive kick from the gate line
+   Three attempts, each on a copy of the cell with the block bench
+   ref_core_ramp at tt (VREF when VDD reaches 2.45 V, 6.8 us into the ramp):
+   M_C widened from 10 to 50 um (the core starts at about 8.5 us, settles
+   near 17 us; VREF at 2.45 V 4 mV); the mirror units shrunk from W/L 4/8 to
+   2/4 (VREF at 2.45 V still 4 mV); the bootstrap MIMs removed as well
+   (VREF at 2.45 V 18 mV, the mirror on at about 9 us). None reaches 1 %
+   by 2.45 V; the signoff run gives vref_err_pct 98 % at tt for 10 us. A capacitive kick from the gate line
    to VSS would start it but is a start-up circuit by another name and
    undoes the bootstrap that a falling step needs (DR7). Listed in
    signoff/pending.
@@ -50,6 +54,12 @@ command's single-bench run on the schematic.
    3.7 us), so the comparator sees a sag of 87 mV (84 mV at ss_cold). The
    core's own sag stays, and IBC falls to 48 % (tt) and 34 % (ss_cold) with
    it, which slows the comparator (assert_delay 657.7 ns at ss_cold; open).
+   The filter has a cost found afterwards: C_F charges through R_F from the
+   core's VREF node at start-up and slows it. Core VREF reaches 1.1 V 14 us
+   into the 10 us ramp without the filter, 33 us with it, and 43 us with it
+   and M_C at L = 1.2 um (block bench ref_core_ramp at tt, run on copies of
+   the cell). A 5.1 Mohm / 0.75 pF filter of the same tau gives 31 us but
+   lets 104 mV of the sag through. Open with failure 5.
 
 ## Whole monitor
 
