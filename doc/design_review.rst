@@ -31,7 +31,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        the table with (1-k)/(1-k/r).
      - tests/test_divider_ratios.py (k = 0.0212, r = 0.48: 60 +- 1 mV at
        VREF = 1.2 V); function.hyst_mv.
-     - pytest passes; hyst_mv 63.6 mV (signoff run, schematic, tt).
+     - pytest passes; hyst_mv 64.0 mV (signoff run, schematic, tt).
    * - DR2
      - Start-up at tramp = 10 us: R_G of 22 Mohm without M6 has a
        distributed tau of about 30 us.
@@ -50,7 +50,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
        gates from each TRIM bit and its local inverter.
      - step.assert_ns; divider alone on the step at ss_cold, codes 0, 16, 31
        (make dr-runs).
-     - assert_ns 441.5 ns at tt, 657.7 ns at ss_cold (signoff run, step
+     - assert_ns 449.9 ns at tt, 657.7 ns at ss_cold (signoff run, step
        with the trimmed code). Divider alone at ss_cold: TAP within 5 mV of
        final 11.4, 9.9 and 12.9 ns after the edge for codes 0, 16, 31 (make
        dr-runs, block bench divider_step, 0.15 pF on TAP). The divider-plus-
@@ -61,7 +61,7 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Compensated divider: MIM pairs hold taps 0, 16 and 31 (6, 3, 6 pF),
        15.1 pF in all, corrected by the generator for device strays.
      - step and droop rows.
-     - assert_ns 441.5 ns (limit 500), rst_min_v 2.86 V (limit 2.07) at tt
+     - assert_ns 449.9 ns (limit 500), rst_min_v 2.86 V (limit 2.07) at tt
        (signoff run, schematic); droop met at all three corners.
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
@@ -165,5 +165,5 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Step and droop run with the code that kudmon.trim returns for the
        corner's own 27 C reading (benches/trimmed.py).
      - step.assert_ns, droop.rst_min_v.
-     - Fixed; tt: reading 2.513 V, code 15, assert_ns 441.5 ns (signoff run,
+     - Fixed; tt: reading 2.513 V, code 15, assert_ns 449.9 ns (signoff run,
        schematic).

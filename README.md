@@ -43,17 +43,17 @@ listed, with their reasons, in signoff/pending, which `make test` prints.
 | row (limit) | schematic, tt | other corners (schematic) | state |
 |---|---|---|---|
 | function_tt: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.514 V | ss_cold 2.351 V, ff_hot 2.539 V | met |
-| hysteresis (35..85 mV) | 63.6 mV | ss_cold 53.5 mV, ff_hot 64.2 mV | met |
+| hysteresis (35..85 mV) | 64.0 mV | ss_cold 53.5 mV, ff_hot 64.2 mV | met |
 | vth_fall: after trim, -40/27/105 C (2.45..2.55 V) | 2.488 / 2.496 / 2.478 V | within 2.45..2.55 V | met |
 | vth_fall_mismatch: 16 samples (2.45..2.55 V) | 20 of 96 runs untrimmable | | pending |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 441.5 ns | ss_cold 657.7 ns, ff_hot 321.2 ns | pending |
-| assert_delay_fast (stretch, 200 ns) | 441.5 ns | | missed |
+| assert_delay: 3.3 -> 2.3 V step (500 ns) | 449.9 ns | ss_cold 657.7 ns, ff_hot 321.2 ns | pending |
+| assert_delay_fast (stretch, 200 ns) | 449.9 ns | | missed |
 | droop_no_reset: RST_N min (2.07 V) | 2.863 V | met | met |
 | ramp_held: RST_N/VDD from 1.0 V (0.1) | 0.103 (10 us), 1.09 (1 ms) | | pending |
 | ramp_release_10us (-25..180 mV) | 852 mV | ss_cold 293, ff_hot -294 mV | pending |
 | ramp_release_1ms (-25..25 mV) | 8.0 mV | ff_hot 6.1 mV, ss_cold -387 mV | pending |
 | startup: VREF within 1 % at 2.45 V | 98 % (10 us), 0.32 % (1 ms) | | pending |
-| ref_loop: loop gain (0.5) | 0.0055 | at most 0.0070 | met |
+| ref_loop: loop gain (0.5) | 0.0056 | at most 0.0070 | met |
 | idd: supply current at 3.3 V (15 uA) | 8.57 uA | (tt only) | met |
 | model_agreement (5 mV) | not built | | pending |
 
