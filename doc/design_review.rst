@@ -1,12 +1,11 @@
 Design review of the kudmon plan
 ================================
 
-The plan (architecture.md of the project's specification set) was reviewed
-before any design work by reviewers who had no part in it; they worked cases
-by hand and simulated nothing. This table keeps each finding, its fix, the
-test or run that covers it, and that run's result now. Later findings, met in
-simulation while building the first cut, and the cases of a second review of
-the plan follow in the same form.
+The plan of kudmon's blocks, ports and budgets was reviewed
+before any design work, by hand and without simulation. This table keeps each
+finding, its fix, the test or run that covers it, and that run's result now.
+Later findings, met in simulation while building the first cut (K1..K3), and
+the cases of a second reading of the plan (C1, C2) follow in the same form.
 
 Severity: B blocks a locked row as planned; L likely misses a row; M margin.
 "Schematic, tt" means the transistor circuit without layout at the typical
