@@ -31,9 +31,7 @@ def broken_copy(netlist):
 
 
 def main():
-    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(var):
-            sys.exit(f"loop.py: {var} is not set (run it through signoff)")
+    spice.require_signoff_env("loop.py")
     try:
         sub = broken_copy(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         deck = "\n".join([

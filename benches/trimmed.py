@@ -38,9 +38,7 @@ def deck(name, code, temp=None):
 def main(which):
     if which not in DECKS:
         sys.exit(f"trimmed.py: no bench {which!r}; the benches are {', '.join(DECKS)}")
-    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(var):
-            sys.exit(f"trimmed.py: {var} is not set (run it through signoff)")
+    spice.require_signoff_env("trimmed.py")
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
         reading = spice.run(deck("threshold.sp", 16, temp=27), run_dir, "reading",

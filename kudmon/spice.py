@@ -10,6 +10,7 @@ A run that fails is an error, never a figure: ngspice's non-zero exit, an
 `Error` line, a measure that says `failed`, or an expected figure that is
 missing or not a number.
 """
+import os
 import pathlib
 import re
 import subprocess
@@ -17,6 +18,12 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+# ngspice's dialect for every run: HSPICE-compatible parsing of the kit, as in
+# signoff's own runs, and one thread
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+SIGNOFF_VARS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 class SimulationError(RuntimeError):
@@ -72,7 +79,7 @@ def run(deck, folder, name, wanted, timeout=1800):
     """Write `deck` as FOLDER/NAME.sp, run ngspice there, return the wanted figures."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     try:
         proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
@@ -86,3 +93,11 @@ def run(deck, folder, name, wanted, timeout=1800):
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode} (see {folder / name}.log)")
     return parse_figures(log, wanted)
+
+
+def require_signoff_env(prog, environ=None):
+    """Exit with a message when a command bench runs outside signoff."""
+    environ = os.environ if environ is None else environ
+    for var in SIGNOFF_VARS:
+        if not environ.get(var):
+            raise SystemExit(f"{prog}: {var} is not set (run it through signoff)")

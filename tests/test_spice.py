@@ -100,3 +100,9 @@ def test_loop_copy_without_m_c_fails():
         loop.broken_copy(".subckt ref_core A B\nr1 A B 1k\n.ends ref_core\n")
     with pytest.raises(spice.SimulationError):
         loop.broken_copy("r1 a b 1k\n")
+
+
+def test_command_bench_outside_signoff_fails():
+    with pytest.raises(SystemExit, match="SIGNOFF_NETLIST is not set"):
+        spice.require_signoff_env("x.py", {"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d"})
+    spice.require_signoff_env("x.py", {v: "set" for v in spice.SIGNOFF_VARS})

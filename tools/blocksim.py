@@ -22,6 +22,8 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kudmon import spice  # noqa: E402
 LIMITS = ROOT / "signoff" / "kudmon.limits.toml"
 RES = {None: "nom", "high": "high", "low": "low"}
 RESCAP = {None: "typical", "high": "high", "low": "low"}
@@ -81,8 +83,7 @@ def main():
         text += f".param {p}\n"
     text += ".end\n"
     (run / "run.sp").write_text(text)
-    # the same dialect as signoff's runs: HSPICE-compatible parsing of the kit
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (run / ".spiceinit").write_text(spice.SPICEINIT)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(proc.stdout + proc.stderr)
     sys.stdout.write(proc.stdout)

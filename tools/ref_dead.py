@@ -17,6 +17,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kudmon import spice  # noqa: E402
+
 DECK = """* DR8: the whole monitor with the reference's current held at zero
 .param code=16
 .include {harness}
@@ -60,10 +63,10 @@ def main():
     sys.stderr.write(proc.stderr)
     if proc.returncode:
         sys.exit(proc.returncode)
-    m = re.search(r"^held_ratio_dead\s*=\s*(\S+)", proc.stdout, re.M)
-    if not m:
-        sys.exit("ref_dead: no held_ratio_dead printed")
-    ratio = float(m.group(1))
+    try:
+        ratio = spice.parse_figures(proc.stdout, ["held_ratio_dead"])["held_ratio_dead"]
+    except spice.SimulationError as e:
+        sys.exit(f"ref_dead: {e}")
     verdict = "held" if ratio <= 0.1 else "RELEASED"
     print(f"DR8 at {a.corner}: RST_N/VDD at most {ratio:.4g} from VDD = 1.0 V to 3.6 V: {verdict}")
     sys.exit(0 if ratio <= 0.1 else 1)
