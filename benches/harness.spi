@@ -4,11 +4,7 @@
 * 16), each driven at VDD level through 10 kohm; RST_N loaded with 100 kohm to
 * VDD and 1 pF. Nodes for measures: rh = RST_N - VDD/2, rt = RST_N - VDD/10.
 .include $ROOT/cells/kudmon.spice
-.param pin4={1 - floor(code/16)}
-.param pin3={floor(code/8) - 2*floor(code/16)}
-.param pin2={floor(code/4) - 2*floor(code/8)}
-.param pin1={floor(code/2) - 2*floor(code/4)}
-.param pin0={code - 2*floor(code/2)}
+.include $ROOT/benches/trim_pins.spi
 rsup sup vdd 1
 vam vdd vddi 0
 xdut vddi 0 rst_n t4 t3 t2 t1 t0 kudmon

@@ -9,11 +9,7 @@
 * code 16 and 3 below.
 .param below={code <= 16 ? 588 + 4*(16-code) : 588 - 3*(code-16)}
 .param r_expect={hys > 0.5 ? (below-26)/(1225-26) : below/1225}
-.param pin4={1 - (floor(code/16) - 2*floor(code/32))}
-.param pin3={floor(code/8) - 2*floor(code/16)}
-.param pin2={floor(code/4) - 2*floor(code/8)}
-.param pin1={floor(code/2) - 2*floor(code/4)}
-.param pin0={code - 2*floor(code/2)}
+.include ../trim_pins.spi
 
 .include ../../cells/divider.spice
 

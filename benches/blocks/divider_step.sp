@@ -7,11 +7,7 @@
 * its final value + 5 mV; tap_err_20ns_mv, TAP minus final 20 ns after the edge starts.
 * Parameter (required, from the command line): code (0..31, tap index).
 *   python3 tools/blocksim.py benches/blocks/divider_step.sp --corner ss_cold --param code=31
-.param pin4={1 - (floor(code/16) - 2*floor(code/32))}
-.param pin3={floor(code/8) - 2*floor(code/16)}
-.param pin2={floor(code/4) - 2*floor(code/8)}
-.param pin1={floor(code/2) - 2*floor(code/4)}
-.param pin0={code - 2*floor(code/2)}
+.include ../trim_pins.spi
 .param tedge=100n
 
 .include ../../cells/divider.spice
