@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Command bench: low-frequency gain of ref_core's positive feedback loop.
 
-The loop (M_C -> M3 -> M4 -> VREF -> M_C's gate, the paper's eq. 16) is broken
-at M_C's gate in a copy of ref_core taken from $SIGNOFF_NETLIST: the copy,
-ref_core_loop, has one more port, CG, on M_C's gate alone. A 1 GH inductor
-closes the loop for the operating point; a 1 GF capacitor injects 1 V of AC at
-CG. gain is the real part of v(VREF)/v(CG) at 0.1 Hz: positive for the
-positive loop, under 1 with margin for a single stable point.
+The loop (M_C -> M3 -> M4 -> VREF -> M_C's gate, eq. (16) of the native-NMOS
+bandgap paper) is broken at M_C's gate in a copy of ref_core taken from
+$SIGNOFF_NETLIST, schematic or extracted: every native device whose gate is on
+VREF and whose channel joins PC and D1 (M_C, or its fingers in the layout)
+gets its gate on a new port CG. A 1 GH inductor closes the loop for the
+operating point; a 1 GF capacitor injects 1 V of AC at CG. gain is the real
+part of v(VREF)/v(CG) at 0.1 Hz. IBC, IBD and REF_OK are loaded by the input
+devices of the comparator, the deglitch and its OK input.
 """
 import os
 import pathlib
@@ -16,7 +18,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from kudmon import spice  # noqa: E402
 
-MC = re.compile(r"^(xmc\s+\S+\s+)vref(\s)", re.I | re.M)
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
 
 
 def broken_copy(netlist):
@@ -24,10 +26,17 @@ def broken_copy(netlist):
     m = re.search(r"^\.subckt\s+ref_core\s+(.*?)$(.*?)^\.ends\b.*?$", netlist, re.I | re.M | re.S)
     if not m:
         raise spice.SimulationError("no subcircuit ref_core in the netlist")
-    body, n = MC.subn(r"\1cg\2", m.group(2))
-    if n != 1:
-        raise spice.SimulationError(f"{n} devices xmc with the gate on VREF in ref_core, not one")
-    return f".subckt ref_core_loop {m.group(1).strip()} CG{body}.ends ref_core_loop\n"
+    lines, n = [], 0
+    for line in m.group(2).splitlines():
+        f = line.split()
+        if (len(f) >= 6 and f[0][0] in "xX" and f[5].lower() == NATIVE
+                and f[2].lower() == "vref" and {f[1].lower(), f[3].lower()} == {"pc", "d1"}):
+            f[2] = "cg"
+            line, n = " ".join(f), n + 1
+        lines.append(line)
+    if n == 0:
+        raise spice.SimulationError("no native device with its gate on VREF between PC and D1 in ref_core")
+    return f".subckt ref_core_loop {m.group(1).strip()} CG\n" + "\n".join(lines) + "\n.ends ref_core_loop\n"
 
 
 def main():
@@ -37,8 +46,13 @@ def main():
         deck = "\n".join([
             "* loop: ref_core's positive loop broken at M_C's gate",
             f".include {os.environ['SIGNOFF_HEADER']}", sub,
-            "vdd vdd 0 {vdd}", "vbc ibc 0 2.0", "vbd ibd 0 2.0",
-            "xref vdd 0 vref ibc ibd cg ref_core_loop",
+            "vdd vdd 0 {vdd}",
+            "* next stages: the comparator's and the deglitch's bias diodes, the OK inverter",
+            "xlc ibc ibc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xld ibd ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlop okb refok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "xlon okb refok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+            "xref vdd 0 vref ibc ibd refok cg ref_core_loop",
             "lbrk vref cg 1e9", "cinj cg inj 1e9", "vinj inj 0 dc 0 ac 1",
             ".control", "ac dec 10 0.01 10",
             "let t_ref = real(v(vref))", "let t_cg = real(v(cg))",

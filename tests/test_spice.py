@@ -78,14 +78,29 @@ def load_loop():
 
 def test_loop_copy_moves_only_m_c_gate():
     loop = load_loop()
-    net = (".subckt ref_core VDD VSS VOUT IBC IBD\n"
+    net = (".subckt ref_core VDD VSS VREF IBC IBD REF_OK\n"
            "xmc   pc   vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
            "xmcb1 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
+           "xmnv  ns   vref nv vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1\n"
            ".ends ref_core\n")
     out = loop.broken_copy(net)
-    assert out.startswith(".subckt ref_core_loop VDD VSS VOUT IBC IBD CG")
-    assert "xmc   pc   cg d1" in out
+    assert out.startswith(".subckt ref_core_loop VDD VSS VREF IBC IBD REF_OK CG")
+    assert "xmc pc cg d1" in out
     assert "xmcb1 vref vref d2" in out
+    assert "xmnv  ns   vref nv" in out
+
+
+def test_loop_copy_of_extracted_fingers():
+    loop = load_loop()
+    net = (".subckt ref_core VDD VSS VREF IBC IBD REF_OK\n"
+           "X1 pc VREF d1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X8 d1 VREF pc VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X2 VREF VREF d2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X3 pc VREF d2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           ".ends ref_core\n")
+    out = loop.broken_copy(net)
+    assert "X1 pc cg d1" in out and "X8 d1 cg pc" in out
+    assert "X2 VREF VREF d2" in out and "X3 pc VREF d2" in out
 
 
 def test_loop_copy_of_the_real_cell():
