@@ -10,13 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 sim:
 	$(SIGNOFF) sim signoff/kudmon.toml function --corner tt
 
-# All of CI: the project's tests, sign-off on every configuration, the open list.
+# All of CI: the project's tests, the layout, sign-off on every configuration, the open list.
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 pending:
@@ -43,3 +43,12 @@ dr-runs: ref-dead
 	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner tt
 	$(BLOCKSIM) benches/blocks/ref_core_step.sp --corner ss_cold
 	for c in 0 16 31; do $(BLOCKSIM) benches/blocks/divider_step.sp --corner ss_cold --param code=$$c --tag code$$c; done
+
+# The drawn reference core: build/ref_core.gds from layout/ref_core.py (klayout.db),
+# and the picture doc/ref_core_layout.png from that GDS.
+.PHONY: layout layout-png
+layout:
+	$(PYTHON) layout/ref_core.py
+
+layout-png: layout
+	klayout -zz -r layout/render.py
