@@ -1,16 +1,27 @@
 * Measures of the step deck. Needs v(rh) = RST_N - VDD/2, v(rt) = RST_N -
-* VDD/10 and a source vtev whose value is the start of the supply edge.
+* VDD/10, a source vtev whose value is the start of the supply edge and a
+* source vtend whose value is the end of the run.
 * assert_ns: from the edge to the first fall of RST_N below VDD/10 after it;
-* printed only when RST_N is above VDD/2 0.1 us before the edge. An RST_N
-* that never falls is a failed measure.
+* printed only when RST_N is above VDD/2 0.1 us before the edge and stays
+* below VDD/10 from the assertion to the end. An RST_N that never falls is a
+* failed measure.
 .control
 let t_ev = @vtev[dc]
+let t_end = @vtend[dc]
 let t_pre = t_ev - 1e-7
 meas tran rst_pre find v(rh) at=$&t_pre
 meas tran t_assert when v(rt)=0 fall=1 from=$&t_ev
+* released again: RST_N above VDD/10 anywhere after the assertion
+* (from 1 ns after the crossing, which is itself at exactly 0)
+let t_held = t_assert + 1e-9
+meas tran rt_after max v(rt) from=$&t_held to=$&t_end
 if rst_pre > 0
-  let assert_ns = (t_assert - t_ev)*1e9
-  print assert_ns
+  if rt_after < 0
+    let assert_ns = (t_assert - t_ev)*1e9
+    print assert_ns
+  else
+    echo "step: RST_N rises above VDD/10 again after the assertion; no figure"
+  end
 else
   echo "step: RST_N is not released before the step; no figure"
 end

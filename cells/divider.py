@@ -10,32 +10,35 @@ The divider is a string of N_UNITS identical res_high_po segments from VDD
 to VSS.  Counted from VSS: R_HYS (N_HYS units, shorted by an nfet switch
 while HYS = 1), R_BOT, the trim section with 32 taps, R_TOP.
 
-Code c = 0..31 is the TAP INDEX: code 0 is the top tap (largest ratio,
-falling threshold 2.255 V), code 31 the bottom tap (2.707 V), code 16 gives
-VREF / r = 2.500 V at VREF = 1.2 V.  The trim therefore corrects VREF from
--9.8 % to +8.3 % of 1.2 V.  Falling threshold
-V_th(c) = VREF / r_fall(c), r_fall(c) = R_below(c) / R_total (switch open);
-r_rise(c) has R_HYS shorted.  The trim pins carry bit 4 inverted:
-pins TRIM4..TRIM0 = c XOR 0b10000, so pins that read all zeros select the
-nominal code 16, not an end of the range.
+Code c = 0..31 is the TAP INDEX: code 0 is the top tap (largest ratio),
+code 31 the bottom tap, code 16 gives VREF / r = 2.500 V at VREF = 1.2 V.
+Falling threshold V_th(c) = VREF / r_fall(c), r_fall(c) = R_below(c) / R_total
+(switch open); r_rise(c) has R_HYS shorted.  The trim pins carry bit 4
+inverted: pins TRIM4..TRIM0 = c XOR 0b10000, so pins that read all zeros
+select the nominal code 16, not an end of the range.
 
-Trim steps: 4 units a step from code 0 to 16 and 3 units a step from 16
-to 31, the largest whole count that keeps each threshold step at or under
-17 mV at VREF = 1.2 V (steps 12.8..16.9 mV; a 4-unit step above 2.50 V
-would exceed 17 mV).  Constant-ratio steps would
-grow from 13 mV to 20 mV towards 2.75 V.  A finer unit (near-equal 16 mV
-steps) needs about 2000 units of 550 ohm, which only a wide segment can
-make, with four times the stray capacitance to compensate.
+Trim steps: 6 units a step, 0.943 % of r_fall(16).  A part whose reference
+is VREF_eff trims to the code with r_fall(c) nearest VREF_eff / 2.50 V, so
+equal unit steps are equal steps of reference: codes 0 and 31 bring a
+reference 15.1 % above and 14.2 % below 1.2 V to 2.50 V.  At VREF = 1.2 V
+the thresholds run from 2.172 V (code 0) to 2.912 V (code 31).
 
-Speed (compensated divider): taps 0, 16 and 31 (the ends and the middle of
-the trim section) are each held by a MIM pair, one capacitor to VDD and one
-to VSS, split in the ratio of the resistances they shunt, so these nodes
-follow a VDD step at once.  The pairs are corrected for the estimated stray
-capacitance that the string, the mux and the hysteresis switch hang on the
-nodes; a MIM from TAP to VDD does the same for the comparator's input load
-at code 16.  The taps between are resistive (two sections of about 50 kohm).
-Shorting R_HYS moves the resistive ratio only: TAP takes its hysteresis
-step with the string's slow time constant (a few us, benches/blocks/divider_hys.sp).
+Speed (compensated divider): every fourth tap and code 31 (0, 4, ..., 28,
+31) is held by MIMs to VDD and to VSS, split in the ratio of the resistances
+they shunt, so these nodes follow a VDD step at once.  The split is
+corrected for the estimated stray capacitance that the string, the mux and
+the hysteresis switch hang on the nodes.  The taps between are resistive
+(sections of about 20 kohm).  TAP's own load (the comparator's input and the
+selected path) is balanced by MIMs from TAP to VDD and to the complements
+of the code bits, which together split it as r_fall(c) at every code.
+
+Hysteresis, held like the taps: part of each held node's upper MIM (and of
+TAP's) goes to nh, the local inverse of HYS, instead of VDD.  While HYS = 0
+nh sits at VDD and the split matches r_fall; while HYS = 1 nh sits at VSS
+and the split matches r_rise.  The fall of nh carries the held taps and TAP
+to their new level at once, as the switch shorts R_HYS.  Without it they
+keep the old ratio and TAP takes its hysteresis step with the string's slow
+time constant, 2 to 3 us to half (benches/blocks/divider_hys.sp).
 """
 import math
 import pathlib
@@ -48,21 +51,28 @@ CSV_OUT = ROOT / "kudmon" / "divider_ratios.csv"
 VREF_NOM = 1.2          # V, nominal reference for the threshold arithmetic
 V_NOMINAL = 2.50        # V, falling threshold at the nominal code
 CODE_NOMINAL = 16
-N_UNITS = 1225          # multiple of 25, so that code 16 is exactly 0.48 of the string
-N_HYS = 26              # 26/1225 = 2.122 % of R_total (DR1: 2.12 %)
-STEPS = [4] * 16 + [3] * 15   # units between tap c and tap c+1, c = 0..30
-STEP_MAX_MV = 17.0      # largest threshold step allowed at VREF_NOM
+N_UNITS = 1325          # multiple of 25, so that code 16 is exactly 0.48 of the string (636 units)
+N_HYS = 28              # 28/1325 = 2.113 % of R_total (DR1: 2.12 %)
+STEP_UNITS = 6          # units between neighbouring taps: 6/636 = 0.943 % of r_fall(16)
+STEPS = [STEP_UNITS] * 31     # units between tap c and tap c+1, c = 0..30
+STEP_PCT = (0.90, 1.00) # allowed reference step, % of nominal
+RANGE_PCT = 14.0        # the ends must reach at least this far, % of nominal reference
 
-W_UNIT, L_UNIT = 0.69, 0.79   # um; about 898 ohm a unit (409 head + 489 body), 1.10 Mohm in all
+W_UNIT, L_UNIT = 0.69, 0.65   # um; about 834 ohm a unit (410 head + 424 body), 1.10 Mohm in all
 W_MUX, L_MUX = 4.0, 0.9       # native pass device: about 3 kohm on at VDD 2.3 V (5 in series: 14 kohm x 0.3 pF at TAP)
 W_SW, L_SW = 10.0, 1.0        # hysteresis switch
 W_INV_P, W_INV_N, L_INV = 1.0, 0.5, 0.5   # local inverters (static gate drive)
 
-HELD_TAPS = {0: 6.0e-12, 16: 3.0e-12, 31: 6.0e-12}
-# F, total MIM pair on each held tap (ends and middle of the trim section); the
-# ends are larger since they also take the load's imbalance at codes far from 16
+HELD_TAPS = {0: 6.0e-12, 4: 2.0e-12, 8: 2.0e-12, 12: 2.0e-12, 16: 3.0e-12,
+             20: 2.0e-12, 24: 2.0e-12, 28: 2.0e-12, 31: 6.0e-12}
+# F, total MIM on each held tap (every fourth code and the ends); the ends are
+# larger since the long R_TOP and R_BOT hang beyond them.  The mux's on devices
+# couple each tap to VDD through their gates; between held taps that charge
+# flows through the string: with held taps 16 codes apart the middle taps
+# dipped 11 mV, 8 codes apart 8 mV (ss_cold, 2 ns after the edge)
 C_LOAD = 0.15e-12       # F, comparator input on TAP (the plan's figure)
 MIM_PIECE_MAX = 1.0e-12 # F, largest single MIM piece; larger values are repeated pieces
+MIM_MIN_SIDE = 1.0      # um, smallest MIM side (kit rule capm.1)
 MIM_CA = 2.0e-15        # F/um^2, kit MIM density (nominal)
 MIM_DW = 0.15           # um, kit MIM edge growth (nominal)
 GRID = 0.005            # um, drawing grid
@@ -116,9 +126,10 @@ def check():
     b = taps()
     assert b == sorted(b, reverse=True) and b[31] > N_HYS and b[0] < N_UNITS
     assert abs(b[CODE_NOMINAL] * V_NOMINAL - N_UNITS * VREF_NOM) < 1e-9, "code 16 must give 2.50 V"
+    cover = [100 * (k / b[CODE_NOMINAL] - 1) for k in b]   # reference that each code trims, %
     for c in range(31):
-        step = VREF_NOM * N_UNITS * (1 / b[c + 1] - 1 / b[c]) * 1e3
-        assert 0 < step <= STEP_MAX_MV, (c, step)
+        assert STEP_PCT[0] <= cover[c] - cover[c + 1] <= STEP_PCT[1], (c, cover[c] - cover[c + 1])
+    assert cover[0] >= RANGE_PCT and cover[31] <= -RANGE_PCT, (cover[0], cover[31])
 
 
 # ---- stray estimates for the compensation ------------------------------------
@@ -178,22 +189,25 @@ def tap_of(node, code):
     return int(node[3:])
 
 
-def strays(code=CODE_NOMINAL):
+def strays(code=CODE_NOMINAL, closed=False):
     """Charge (C per volt of a VDD step) that each held tap must supply, and TAP's strays.
 
     Every string node carries one unit's poly stray (half from each side); a
     stray between two held nodes (or a held node and VDD or VSS) is fed by
     the two in proportion to its distance from the other one.  Mux nodes
     count at the tap they connect to; a stray to VDD feeds charge in
-    (negative).  The hysteresis node adds the switch junction and its
-    overlap to HYS (= VSS).  TAP and the mux nodes of the selected path, a
-    cluster that settles through the pass devices in a few ns, are balanced
-    by the MIM at TAP.
+    (negative).  With the switch open the hysteresis node adds the switch
+    junction and its overlap to HYS (= VSS); with it closed (HYS = 1) the
+    string ends at that node and R_HYS carries no charge.  TAP and the mux
+    nodes of the selected path, a cluster that settles through the pass
+    devices in a few ns, are balanced by the MIMs at TAP.
     Returns ({held code: q}, (to_vss, to_vdd) of TAP and its path, r of the code).
     """
     n, b = N_UNITS, taps()
+    base = N_HYS if closed else 0            # units below the string's grounded end
+    span = n - base
     c_unit = POLY_CA * weff_unit() * (L_UNIT + 2.08)
-    ends = [(n, None)] + [(b[c], c) for c in sorted(HELD_TAPS)] + [(0, None)]
+    ends = [(n, None)] + [(b[c], c) for c in sorted(HELD_TAPS)] + [(base, None)]
     q = {c: 0.0 for c in HELD_TAPS}
 
     def feed(k, charge):
@@ -205,11 +219,11 @@ def strays(code=CODE_NOMINAL):
                     q[c_lo] += charge * (k_hi - k) / (k_hi - k_lo)
                 return
 
-    for k in range(1, n):
+    for k in range(base + 1, n):
         c = c_unit
         if k == N_HYS:
             c += junction(W_SW) + CGSO_HV * W_SW
-        feed(k, c * k / n)
+        feed(k, c * (k - base) / span)
     mux = mux_strays(code)
     g_tap = d_tap = 0.0
     for node, (g, d) in mux.items():
@@ -218,16 +232,16 @@ def strays(code=CODE_NOMINAL):
             g_tap, d_tap = g_tap + g, d_tap + d    # TAP and its path: balanced at TAP
             continue
         k = b[t]
-        v = k / n
+        v = (k - base) / span
         feed(k, g * v - d * (1 - v))
-    return q, (g_tap, d_tap), b[code] / n
+    return q, (g_tap, d_tap), (b[code] - base) / span
 
 
 def mim_pieces(c_farad):
     """Split a capacitance into equal square MIM pieces on the grid: (count, side)."""
     count = max(1, math.ceil(c_farad / MIM_PIECE_MAX - 1e-9))
     side = math.sqrt(c_farad / count / MIM_CA) - MIM_DW
-    side = round(side / GRID) * GRID
+    side = max(round(side / GRID) * GRID, MIM_MIN_SIDE)
     return count, side
 
 
@@ -235,21 +249,46 @@ def mim_value(count, side):
     return count * MIM_CA * (side + MIM_DW) ** 2
 
 
+CODE_BAR = ["nt0", "nt1", "nt2", "nt3", "pt4"]   # complement of code bit k, local and static
+
+
 def capacitors():
-    """(name, top, bottom, farad, reason) for each MIM of the divider."""
+    """(name, top, bottom, farad, reason) for each MIM of the divider.
+
+    Each held node's MIMs split as its ratio does in both states of the
+    switch: to VDD the part that stays up in both, to nh the part that the
+    ratio loses when R_HYS is shorted, to VSS the rest.
+    """
     n, b = N_UNITS, taps()
-    q, (g_tap, d_tap), r16 = strays()
+    q_o, (g_tap, d_tap), r16 = strays()
+    q_c, _, r16_c = strays(closed=True)
     caps = []
     for c in HELD_TAPS:
-        v = b[c] / n
-        # held node: C_up (1 - v) = C_down v + q, with C_up + C_down = C_node
+        v_o, v_c = b[c] / n, (b[c] - N_HYS) / (n - N_HYS)
+        # held node: C_up (1 - v) = C_down v + q in each state, C_up + C_down = C_node
         c_node = HELD_TAPS[c]
-        caps.append((f"h{c:02d}v", "VDD", f"tap{c:02d}", c_node * v + q[c],
-                     f"tap {c} to VDD: shunts the string above; holds tap {c} at {v:.4f} of a VDD step"))
-        caps.append((f"h{c:02d}s", f"tap{c:02d}", "VSS", c_node * (1 - v) - q[c],
+        up_o, up_c = c_node * v_o + q_o[c], c_node * v_c + q_c[c]
+        caps.append((f"h{c:02d}v", "VDD", f"tap{c:02d}", up_c,
+                     f"tap {c} to VDD: shunts the string above; holds tap {c} at {v_c:.4f} of a VDD step with HYS = 1"))
+        caps.append((f"h{c:02d}h", "nh", f"tap{c:02d}", up_o - up_c,
+                     f"tap {c} to nh: to VDD while HYS = 0 ({v_o:.4f}), to VSS while HYS = 1"))
+        caps.append((f"h{c:02d}s", f"tap{c:02d}", "VSS", c_node - up_o,
                      f"tap {c} to VSS: shunts the string below, less the strays that tap {c} feeds"))
-    caps.append(("av", "VDD", "TAP", (C_LOAD + g_tap) * r16 / (1 - r16) - d_tap,
-                 "TAP to VDD: balances the comparator input and TAP's strays at code 16"))
+    # TAP's cluster (C_LOAD, the selected path's strays and TAP's MIMs) must split as r_fall(c)
+    # at every code: r_fall(c) = r_fall(31) + (31 - c) STEP/N, and 31 - c is the sum of the
+    # complements of the code's bits, so a MIM of weight 2^k to the complement of bit k
+    # makes the split follow the code.  All MIMs count up at code 0: C = (C_LOAD + g) / (1 - r0).
+    unit = STEP_UNITS / n
+    r0 = b[0] / n
+    c_tap = (C_LOAD + g_tap) / (1 - r0)
+    hys = c_tap * (r16 - r16_c)
+    caps.append(("av", "VDD", "TAP", c_tap * b[31] / n - d_tap - hys,
+                 "TAP to VDD: with the code MIMs, splits the comparator input and TAP's strays as r_fall(c)"))
+    caps.append(("ah", "nh", "TAP", hys,
+                 "TAP to nh: carries TAP's cluster through the hysteresis step"))
+    for k in range(5):
+        caps.append((f"ak{k}", CODE_BAR[k], "TAP", c_tap * unit * 2 ** k,
+                     f"TAP to the complement of code bit {k}: up by {2 ** k} steps of r while the bit is 0"))
     return caps
 
 
@@ -280,17 +319,8 @@ def netlist():
     r_u = r_unit_nominal()
     out = []
     w = out.append
-    w("* divider: kudmon tapped divider, native tap mux, hysteresis switch, compensation MIMs")
+    w("* divider: tapped string, tap mux, hysteresis switch")
     w("* GENERATED by cells/divider.py -- do not edit by hand; run `python3 cells/divider.py`.")
-    v0, v31 = VREF_NOM * n / b[0], VREF_NOM * n / b[31]
-    w(f"* Code c = 0..31 is the tap index: code 0 is the top tap (falling threshold {v0:.3f} V),")
-    w(f"* code 31 the bottom tap ({v31:.3f} V), code 16 gives 2.500 V at VREF = {VREF_NOM} V.")
-    w("* Pins TRIM4..TRIM0 = c XOR 0b10000 (bit 4 inverted here): all-zero pins select code 16.")
-    w("* HYS = 1 (the comparator's BAD) shorts R_HYS. The ratio table is kudmon/divider_ratios.csv.")
-    w(f"* String: {n} units of res_high_po w={W_UNIT} l={L_UNIT} (about {r_u:.0f} ohm each,"
-      f" {n * r_u / 1e6:.3f} Mohm in all, {3.3 / (n * r_u) * 1e6:.2f} uA at 3.3 V);")
-    w(f"* R_HYS {N_HYS}, R_BOT {b[31] - N_HYS}, trim {b[0] - b[31]} (steps of"
-      f" 4 units above code 16, 3 below), R_TOP {n - b[0]} units.")
     w(".subckt divider VDD VSS TAP HYS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0")
     w("")
     w("* local inverters: the complement of each trim pin (VDD domain, static)")
@@ -299,6 +329,15 @@ def netlist():
               "static inverter, drives at most 16 native gates"))
         w(mos(f"in{k}", f"nt{k}", f"TRIM{k}", "VSS", "VSS", "nfet_g5v0d10v5", W_INV_N, L_INV,
               "static inverter pull-down"))
+    w(mos("ipb4", "pt4", "nt4", "VDD", "VDD", "pfet_g5v0d10v5", W_INV_P, L_INV,
+          "pt4 = TRIM4's level, the complement of code bit 4, for TAP's code MIM"))
+    w(mos("inb4", "pt4", "nt4", "VSS", "VSS", "nfet_g5v0d10v5", W_INV_N, L_INV,
+          "static inverter pull-down"))
+    w("* local inverter of HYS: nh drives the hysteresis part of the held taps' MIMs")
+    w(mos("iph", "nh", "HYS", "VDD", "VDD", "pfet_g5v0d10v5", W_INV_P, L_INV,
+          "static inverter, drives about 0.2 pF of MIM; it follows VDD within a few ns"))
+    w(mos("inh", "nh", "HYS", "VSS", "VSS", "nfet_g5v0d10v5", W_INV_N, L_INV,
+          "static inverter pull-down"))
     w("")
     w("* string, unit k from VSS upwards (one width and length: ratios are unit counts)")
     for k in range(1, n + 1):

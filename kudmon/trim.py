@@ -8,9 +8,11 @@ reading is out of range, and refused, when 2.50 V lies more than half a step
 beyond the threshold of code 0 or code 31.
 
 r_fall(c) comes from kudmon/divider_ratios.csv, which cells/divider.py writes
-with the netlist.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
+with the netlist: 32 codes in equal steps of 0.943 % of r_fall(16), so that
+readings from about 2.13 to 2.89 V (a reference 14.2 % below to 15.1 % above
+nominal) trim to 2.50 V.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
 
-    python3 -m kudmon.trim 2.531          ->  code = 14 / pins = 11110
+    python3 -m kudmon.trim 2.531          ->  code = 15 / pins = 11111
 """
 import argparse
 import csv

@@ -62,11 +62,27 @@ def test_code_16_is_2v50_within_half_a_step(rows):
 
 
 def test_steps_and_range(rows):
+    # each code trims a reference r(c) / r(16) x 1.2 V to 2.50 V: equal steps of
+    # 6/636 = 0.943 %, from 15.1 % above nominal (code 0) to 14.2 % below (code 31)
+    cover = [x[2] / rows[16][2] - 1 for x in rows]
+    steps = [a - b for a, b in zip(cover, cover[1:])]
+    assert min(steps) == pytest.approx(0.00943, abs=5e-5)
+    assert max(steps) == pytest.approx(0.00943, abs=5e-5)
+    assert cover[0] > 0.14 and cover[31] < -0.14
+    # thresholds at VREF = 1.2 V: 1.2 x 1325/732 and 1.2 x 1325/546
     v = [VREF / x[2] for x in rows]
-    steps_mv = [(b - a) * 1e3 for a, b in zip(v, v[1:])]
-    assert max(steps_mv) <= 17.0
-    assert min(steps_mv) >= 12.0
-    assert v[0] < 2.26 and v[31] > 2.70
+    assert v[0] == pytest.approx(2.1721, abs=1e-4)
+    assert v[31] == pytest.approx(2.9121, abs=1e-4)
+
+
+@pytest.mark.parametrize("code,vref,hyst_mv", [
+    # at VREF = 1.2 V: code 0 falls at 2.1721 V and rises at 1.2 x 1297/704 = 2.2108 V
+    (0, 1.2, 38.6), (16, 1.2, 59.9), (31, 1.2, 92.6),
+    # trimmed parts (falling threshold 2.50 V): the step scales with VREF / r
+    (0, 1.2 * 732 / 636, 44.5), (31, 1.2 * 546 / 636, 79.5)])
+def test_hysteresis_at_the_ends(rows, code, vref, hyst_mv):
+    _, _, rf, rr = rows[code]
+    assert (vref / rr - vref / rf) * 1e3 == pytest.approx(hyst_mv, abs=0.2)
 
 
 def test_pins_column_inverts_bit_4(rows):
@@ -131,6 +147,38 @@ def test_mux_decodes_each_code_to_its_tap():
                     grew = True
         taps = sorted(x for x in reach if re.fullmatch(r"tap\d\d", x))
         assert taps == [f"tap{code:02d}"], (code, taps)
+
+
+MIM_CA, MIM_DW = 2.0e-15, 0.15   # F/um^2 and um, the kit's nominal MIM
+
+
+def mims():
+    """{(node_a, node_b): farad} of the netlist's MIMs, at the kit's nominal density."""
+    caps = {}
+    for line in NETLIST.read_text().splitlines():
+        f = line.split(";")[0].split()
+        if f and "sky130_fd_pr__cap_mim_m3_1" in f:
+            w = float(next(x for x in f if x.startswith("w="))[2:])
+            l = float(next(x for x in f if x.startswith("l="))[2:])
+            key = (f[1], f[2])
+            caps[key] = caps.get(key, 0.0) + MIM_CA * (w + MIM_DW) * (l + MIM_DW)
+    return caps
+
+
+def test_held_taps_split_as_the_string_in_both_hysteresis_states(rows):
+    """Each held tap's MIMs (to VDD, to nh, to VSS) follow r_fall while nh = VDD
+    (HYS = 0) and r_rise while nh = VSS, within the stray corrections (2 %)."""
+    caps = mims()
+    held = sorted({int(b[3:]) for a, b in caps if b.startswith("tap")})
+    assert held[0] == 0 and held[-1] == 31 and 16 in held
+    for c in held:
+        t = f"tap{c:02d}"
+        up, kick, down = caps[("VDD", t)], caps[("nh", t)], caps[(t, "VSS")]
+        total = up + kick + down
+        _, _, rf, rr = rows[c]
+        assert (up + kick) / total == pytest.approx(rf, rel=0.02), c
+        assert up / total == pytest.approx(rr, rel=0.02), c
+        assert kick / total == pytest.approx(rf - rr, rel=0.2), c
 
 
 def test_generator_reproduces_committed_files():

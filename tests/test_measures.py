@@ -77,16 +77,28 @@ def test_threshold_known_crossing(tmp_path):
     assert f["vth_fall_v"] == pytest.approx(2.47, abs=2e-3)
 
 
-# --- step: assertion delay --------------------------------------------------
+# --- step: assertion delay, and no figure if RST_N is released again -------
 
-def step_deck(delay, released=True):
-    t_ev = 10e-6
+def step_deck(delay, released=True, release_again=None, bump=None):
+    """Edge at 10 us, run to 40 us. RST_N falls through VDD/10 at 10 us + delay;
+    release_again: time after the edge at which it rises above VDD/10 again;
+    bump: (time after the edge, rt) for a rise that stays below VDD/10."""
+    t_ev, t_end = 10e-6, 40e-6
     rh0 = 1 if released else -1
+    t_a = t_ev + delay
+    rt = [(0, 1), (t_a - 1e-9, 1), (t_a + 1e-9, -1)]
+    if release_again is not None:
+        t_r = t_ev + release_again
+        rt += [(t_r - 1e-9, -1), (t_r + 1e-9, 0.5)]
+    if bump is not None:
+        t_b, v_b = t_ev + bump[0], bump[1]
+        rt += [(t_b - 50e-9, -1), (t_b, v_b), (t_b + 50e-9, -1)]
+    rt.append((t_end, rt[-1][1]))
     return "\n".join([
-        "* span 12u 5n",
-        "vrh rh 0 " + pwl([(0, rh0), (t_ev, rh0), (t_ev + delay, -1), (12e-6, -1)]),
-        "vrt rt 0 " + pwl([(0, 1), (t_ev + delay - 1e-9, 1), (t_ev + delay + 1e-9, -1), (12e-6, -1)]),
-        "vtev tev 0 10u"])
+        "* span 40u 5n",
+        "vrh rh 0 " + pwl([(0, rh0), (t_ev, rh0), (t_a, -1), (t_end, -1)]),
+        "vrt rt 0 " + pwl(rt),
+        "vtev tev 0 10u", "vtend tend 0 40u"])
 
 
 def test_step_known_delay(tmp_path):
@@ -105,9 +117,23 @@ def test_step_not_released_before_gives_no_figure(tmp_path):
 
 
 def test_step_never_asserted_fails(tmp_path):
-    body = "\n".join(["* span 12u 5n", "vrh rh 0 1", "vrt rt 0 1", "vtev tev 0 10u"])
+    body = "\n".join(["* span 40u 5n", "vrh rh 0 1", "vrt rt 0 1", "vtev tev 0 10u",
+                      "vtend tend 0 40u"])
     with pytest.raises(spice.SimulationError):
         run(tmp_path, body, "measure_step.spi", ["assert_ns"])
+
+
+@pytest.mark.parametrize("again", [2e-6, 29.5e-6])
+def test_step_released_again_gives_no_figure(tmp_path, again):
+    # asserted at 300 ns, then RST_N back above VDD/10 at 2 us, or 0.5 us before the end
+    with pytest.raises(spice.SimulationError, match="assert_ns"):
+        run(tmp_path, step_deck(300e-9, release_again=again), "measure_step.spi", ["assert_ns"])
+
+
+def test_step_held_with_a_bump_below_the_limit_keeps_its_figure(tmp_path):
+    # RST_N rises to 0.05 V below VDD/10 at 5 us and falls back: still held
+    f = run(tmp_path, step_deck(450e-9, bump=(5e-6, -0.05)), "measure_step.spi", ["assert_ns"])
+    assert f["assert_ns"] == pytest.approx(450, abs=3)
 
 
 # --- droop: lowest RST_N ----------------------------------------------------
@@ -122,16 +148,56 @@ def test_droop_known_minimum(tmp_path):
     assert f["rst_min_v"] == pytest.approx(2.2, abs=5e-3)
 
 
+# --- inrange: lowest RST_N from the edge to the end --------------------------
+
+def inrange_deck(low, t_low, released=True):
+    """Edge at 10 us, end at 40 us; RST_N 3.6 V, 2.7 V after the edge, with a
+    dip to `low` at t_low (20 ns wide)."""
+    rst = [(0, 3.6), (10e-6, 3.6), (10.01e-6, 2.7), (t_low - 10e-9, 2.7), (t_low, low),
+           (t_low + 10e-9, 2.7), (40e-6, 2.7)]
+    return "\n".join([
+        "* span 40u 5n",
+        f"vrh rh 0 {1 if released else -1}",
+        "vrst rst_n 0 " + pwl(rst),
+        "vtev tev 0 10u", "vtend tend 0 40u"])
+
+
+@pytest.mark.parametrize("t_low", [12e-6, 39e-6])
+def test_inrange_known_minimum_early_and_late(tmp_path, t_low):
+    f = run(tmp_path, inrange_deck(1.2, t_low), "measure_inrange.spi", ["rst_min_v"])
+    assert f["rst_min_v"] == pytest.approx(1.2, abs=5e-3)
+
+
+def test_inrange_without_a_dip_reads_the_supply(tmp_path):
+    f = run(tmp_path, inrange_deck(2.7, 20e-6), "measure_inrange.spi", ["rst_min_v"])
+    assert f["rst_min_v"] == pytest.approx(2.7, abs=5e-3)
+
+
+def test_inrange_not_released_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, inrange_deck(2.7, 20e-6, released=False), "measure_inrange.spi",
+            ["rst_min_v"])
+
+
 # --- ramp: the worse of the two holds, in both orders; release --------------
 
-def ramp_deck(k_up, k_dn):
+def ramp_deck(k_up, k_dn, tail=None, bump=None):
     """VDD 0 -> 3.6 V in 10 us, held to 100 us, down to 0 V at 110 us; slow ramp
     2.2 -> 2.9 V from 140 to 840 us. RST_N = k(t) x VDD: k_up while held on
     the way up (release at 8 us, VDD = 2.88 V), k_dn after the assertion at
-    105 us, released on the slow ramp at 2.6 V."""
+    105 us (a 10 ns fall from 1), released on the slow ramp at 2.6 V. tail:
+    the fall reaches only 0.098 in 5 ns and then k_dn `tail` later.
+    bump: (time, k) for a 20 ns rise of k on the way down."""
     t_rel_slow = 140e-6 + (2.6 - 2.2) / 0.7 * 700e-6
-    k = [(0, k_up), (8e-6, k_up), (8.01e-6, 1), (105e-6, 1), (105.01e-6, k_dn), (130e-6, k_dn),
-         (130.01e-6, 0.02), (t_rel_slow, 0.02), (t_rel_slow + 1e-8, 1), (840e-6, 1)]
+    if tail is None:
+        down = [(105e-6 + 10e-9, k_dn)]
+    else:
+        down = [(105e-6 + 5e-9, 0.098), (105e-6 + 5e-9 + tail, k_dn)]
+    if bump is not None:
+        t_b, k_b = bump
+        down += [(t_b - 10e-9, k_dn), (t_b, k_b), (t_b + 10e-9, k_dn)]
+    k = ([(0, k_up), (8e-6, k_up), (8.01e-6, 1), (105e-6, 1)] + down +
+         [(130e-6, k_dn), (130.01e-6, 0.02), (t_rel_slow, 0.02), (t_rel_slow + 1e-8, 1), (840e-6, 1)])
     rr = [(0, 1), (7.99e-6, 1), (8e-6, -1), (104.99e-6, -1), (105e-6, 1), (840e-6, 1)]
     return "\n".join([
         "* span 840u 100n",
@@ -154,6 +220,20 @@ def test_ramp_worst_is_the_hold_on_the_way_down(tmp_path):
 def test_ramp_worst_is_the_hold_on_the_way_up(tmp_path):
     f = run(tmp_path, ramp_deck(0.08, 0.05), "measure_ramp.spi", ["held_ratio"])
     assert f["held_ratio"] == pytest.approx(0.08, abs=2e-3)
+
+
+def test_ramp_down_window_opens_after_a_slow_assertion_edge(tmp_path):
+    # k crosses 0.1 just before 5 ns and settles to 0.03 over the next 40 ns: a
+    # window opened on the crossing reads 0.098; settled, the hold is 0.03
+    f = run(tmp_path, ramp_deck(0.02, 0.03, tail=40e-9), "measure_ramp.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(0.03, abs=3e-3)
+
+
+def test_ramp_down_window_still_sees_a_later_rise(tmp_path):
+    # the same edge, then RST_N rises to 0.09 x VDD at 107 us (VDD 1.08 V)
+    f = run(tmp_path, ramp_deck(0.02, 0.03, tail=40e-9, bump=(107e-6, 0.09)),
+            "measure_ramp.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(0.09, abs=3e-3)
 
 
 # --- startup: VREF on the ramp against settled ------------------------------

@@ -23,20 +23,50 @@ def k(r_fall):
 
 
 def test_known_reading_gives_hand_worked_code():
-    # From the table: r_fall(16) = 588/1225 = 0.480000, r_fall(14) = 596/1225 = 0.486531,
-    # r_fall(15) = 592/1225 = 0.483265.  V_read = 2.531 V: VREF_eff = 2.531 x 0.48 = 1.21488 V;
-    # code 14 gives 1.21488 / 0.486531 = 2.4970 V (3.0 mV off), code 15 gives 2.5139 V
-    # (13.9 mV off): code 14, pins 14 XOR 16 = 11110.
-    assert trim.trim_code(2.531) == 14
-    assert trim.pins(14) == "11110"
+    # From the table: r_fall(c) = (636 + 6 (16 - c)) / 1325, so r_fall(16) = 0.48,
+    # r_fall(15) = 642/1325, r_fall(14) = 648/1325.  V_read = 2.531 V: VREF_eff =
+    # 2.531 x 0.48 = 1.21488 V; code 15 gives 1.21488 x 1325/642 = 2.5073 V (7.3 mV off),
+    # code 14 gives 2.4841 V (15.9 mV off): code 15, pins 15 XOR 16 = 11111.
+    assert trim.trim_code(2.531) == 15
+    assert trim.pins(15) == "11111"
 
 
 def test_low_reading_moves_the_other_way():
-    # V_read = 2.469 V: VREF_eff = 2.469 x 0.48 = 1.18512 V; code 17 (r = 585/1225) gives
-    # 2.4817 V, code 18 (582/1225) 2.4945 V (5.5 mV off), code 19 (579/1225) 2.5074 V
-    # (7.4 mV off): code 18, pins 00010.
-    assert trim.trim_code(2.469) == 18
-    assert trim.pins(18) == "00010"
+    # V_read = 2.469 V: VREF_eff = 1.18512 V; code 17 (630/1325) gives 2.4925 V (7.5 mV
+    # off), code 18 (624/1325) 2.5165 V (16.5 mV off): code 17, pins 00001.
+    assert trim.trim_code(2.469) == 17
+    assert trim.pins(17) == "00001"
+
+
+def test_readings_near_both_ends_of_the_range():
+    # A high reference: V_read = 2.87 V, VREF_eff = 1.3776 V (14.8 % above 1.2 V);
+    # code 0 (732/1325) gives 2.4936 V, code 1 (726/1325) 2.5142 V: code 0.
+    assert trim.trim_code(2.87) == 0
+    # A low one: V_read = 2.1462 V, VREF_eff = 1.03018 V (14.2 % below); code 31
+    # (546/1325) gives 2.5000 V, code 30 (552/1325) 2.4728 V: code 31.
+    assert trim.trim_code(2.1462) == 31
+    # The ss_cold offset of the first landing (reading 2.29 V, VREF_eff 1.0992 V):
+    # code 25 (582/1325) gives 2.5025 V, code 24 2.4769 V, code 26 2.5285 V.
+    assert trim.trim_code(2.29) == 25
+
+
+@pytest.mark.parametrize("v", [2.90, 2.95, 2.12, 2.10])
+def test_readings_just_outside_the_range_are_refused(v):
+    # 2.90 V needs r = 0.5568 (above code 0's 0.5525 by more than half a step of
+    # 0.00453); 2.12 V needs r = 0.4070 (below code 31's 0.4121 by more than half a step)
+    with pytest.raises(trim.TrimError, match="out of the trim range"):
+        trim.trim_code(v)
+
+
+def test_table_covers_the_reference_from_minus_14_to_plus_15_percent(r_fall):
+    # the reference that each code brings to 2.50 V, against nominal: 2.50 V x r / 1.2 V
+    cover = [100 * (2.50 * r / 1.2 - 1) for r in r_fall]
+    assert cover[0] == pytest.approx(15.09, abs=0.01)
+    assert cover[16] == pytest.approx(0.0, abs=1e-6)
+    assert cover[31] == pytest.approx(-14.15, abs=0.01)
+    steps = [a - b for a, b in zip(cover, cover[1:])]
+    assert min(steps) == pytest.approx(0.943, abs=0.001)
+    assert max(steps) == pytest.approx(0.943, abs=0.001)
 
 
 def test_nominal_reading_keeps_code_16():
@@ -109,12 +139,13 @@ def test_empty_table_fails(tmp_path):
 
 
 def test_pins_invert_bit_4_only():
+    # a code outside 0..31 is an error, never a wrapped or clipped code
     assert trim.pins(16) == "00000"
     assert trim.pins(0) == "10000"
     assert trim.pins(31) == "01111"
     assert trim.pins(5) == "10101"
-    for bad in (-1, 32, 2.0, "3", None, True):
-        with pytest.raises(trim.TrimError):
+    for bad in (-1, 32, 33, 48, 2.0, "3", None, True):
+        with pytest.raises(trim.TrimError, match="0..31"):
             trim.pins(bad)
 
 
@@ -126,7 +157,7 @@ def run_cli(*args):
 def test_command_line_prints_code_and_pins():
     p = run_cli("2.531")
     assert p.returncode == 0
-    assert p.stdout.splitlines() == ["code = 14", "pins = 11110"]
+    assert p.stdout.splitlines() == ["code = 15", "pins = 11111"]
 
 
 @pytest.mark.parametrize("args", [("abc",), ("2.9",), ("0",), ()])

@@ -5,10 +5,9 @@
 * Parameters (required, from the command line): code (0..31, tap index), hys (0 or 1).
 *   python3 tools/blocksim.py benches/blocks/divider_dc.sp --corner tt --param code=0 --param hys=1
 * r_expect is the table's ratio (kudmon/divider_ratios.csv), typed here from the
-* generator's counts: 1225 units, R_HYS 26, code 16 at 588, 4 units a step above
-* code 16 and 3 below.
-.param below={code <= 16 ? 588 + 4*(16-code) : 588 - 3*(code-16)}
-.param r_expect={hys > 0.5 ? (below-26)/(1225-26) : below/1225}
+* generator's counts: 1325 units, R_HYS 28, code 16 at 636, 6 units a step.
+.param below={636 + 6*(16 - code)}
+.param r_expect={hys > 0.5 ? (below-28)/(1325-28) : below/1325}
 .include ../trim_pins.spi
 
 .include ../../cells/divider.spice
@@ -50,10 +49,10 @@ echo "r_expect = $&r_expect"
 echo "r_err_ppm = $&r_err_ppm"
 echo "idd_ua = $&idd_ua"
 * with HYS = 1: the switch's R_on in units from the ratio's excess over the table,
-* r = (b - h + x)/(N - h + x), reported as a percentage of R_HYS (26 units)
+* r = (b - h + x)/(N - h + x), reported as a percentage of R_HYS (28 units)
 if hys > 0.5
-  let x_units = (r_tap*(1225-26) - (below-26))/(1 - r_tap)
-  let ron_pct_rhys = 100*x_units/26
+  let x_units = (r_tap*(1325-28) - (below-28))/(1 - r_tap)
+  let ron_pct_rhys = 100*x_units/28
   echo "ron_pct_rhys = $&ron_pct_rhys"
 end
 .endc
