@@ -1,8 +1,6 @@
-* Measures of the inrange deck. Needs v(rh) = RST_N - VDD/2, v(rst_n), a
-* source vtev whose value is the start of the supply edge and a source vtend
-* whose value is the end of the run. rst_min_v: the lowest RST_N from the
-* edge to the end; printed only when RST_N is above VDD/2 0.1 us before the
-* edge.
+* inrange measures: rst_min_v
+* Lowest RST_N from the edge to the end, printed only when RST_N was
+* released 0.1 us before the edge.
 .control
 let t_ev = @vtev[dc]
 let t_end = @vtend[dc]

@@ -1,15 +1,9 @@
-* Measures of the ramp deck. Needs v(vdd), v(rst_n), v(rh) = RST_N - VDD/2,
-* v(rt) = RST_N - VDD/10, v(rr) = RST - VDD/2 (the internal reset decision),
-* and sources vthold (end of the hold at the top of the fast ramp) and vtslow
-* (start of the slow ramp).
-* held_ratio: the larger of held_up, the largest RST_N/VDD from VDD = 1.0 V on
-* the way up until RST last falls through VDD/2 before the hold ends, and
-* held_dn, the largest on the way down from the settled assertion to VDD =
-* 1.0 V. The down window opens 50 ns after RST_N first falls through VDD/10
-* after the hold: the crossing itself reads 0.1 by definition, and the open
-* drain's edge into 1 pF takes a few ns. release_mv: VDD where RST_N last rises
-* through VDD/2 before the hold ends, minus VDD where it last does so on the
-* slow ramp, in mV.
+* ramp measures: held_ratio, release_mv
+* held_ratio: the largest RST_N/VDD from VDD = 1.0 V up to the last fall of
+* RST before the hold ends, and from 50 ns after the assertion on the way
+* down to VDD = 1.0 V (the crossing itself reads 0.1 by definition).
+* release_mv: VDD at the last release on the fast ramp minus that on the
+* slow ramp.
 .control
 let t_hold = @vthold[dc]
 let t_slow = @vtslow[dc]

@@ -1,10 +1,6 @@
-* Measures of the step deck. Needs v(rh) = RST_N - VDD/2, v(rt) = RST_N -
-* VDD/10, a source vtev whose value is the start of the supply edge and a
-* source vtend whose value is the end of the run.
-* assert_ns: from the edge to the first fall of RST_N below VDD/10 after it;
-* printed only when RST_N is above VDD/2 0.1 us before the edge and stays
-* below VDD/10 from the assertion to the end. An RST_N that never falls is a
-* failed measure.
+* step measures: assert_ns
+* From the edge to RST_N < VDD/10. Printed only when RST_N was released
+* 0.1 us before the edge and stays below VDD/10 to the end.
 .control
 let t_ev = @vtev[dc]
 let t_end = @vtend[dc]

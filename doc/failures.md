@@ -59,7 +59,7 @@ command's single-bench run on the schematic.
    into the 10 us ramp without the filter, 33 us with it, and 43 us with it
    and M_C at L = 1.2 um (block bench ref_core_ramp at tt, run on copies of
    the cell). A 5.1 Mohm / 0.75 pF filter of the same tau gives 31 us but
-   lets 104 mV of the sag through. Open with failure 5.
+   lets 104 mV of the sag through. Superseded by 28: the filter is gone.
 
 ## Whole monitor
 
@@ -74,8 +74,8 @@ command's single-bench run on the schematic.
    headroom limit (about 1.75 V, ff_hot) and the lowest trip (2.25 V) at
    every corner. The cure needs a reference-valid signal from ref_core
    (a replica of its own headroom) gating the reset; that changes the
-   block's ports and goes through design review first. Listed in
-   signoff/pending.
+   block's ports and goes through design review first. Built since as
+   REF_OK (30, 31).
 
 ## Benches
 
@@ -140,3 +140,68 @@ command's single-bench run on the schematic.
 27. **Hold with IN low at 1.0 V:** the input inverter turned the release NMOS
     on. Fix: a diode-connected PMOS in the inverter's pull-up; the hold still
     ends at |Vtp| + Vtn (see 7).
+
+## Second round: the reference reworked
+
+28. **VREF sags on the 3.3 -> 2.3 V step, without a filter (open after three
+    attempts).** Block bench ref_core_step: 456 mV at tt with the filter
+    removed, against a budget of 20 mV. Cause, read from the saved nodes: at
+    the edge the cascode gate line PC follows VDD by only 0.74 of the step
+    (its capacitance to fixed nodes: M_C's drain, the cascodes' overlaps,
+    R_C's body on VSS), so PG - PC collapses from 183 to 16 mV, M3's current
+    halves, the mirror's VSG falls 12..21 mV, and I_BG = I_P4 - I_N2 turns a
+    10 % mirror deficit into most of I_BG for about a microsecond. Attempts,
+    each a copy of the cell on the block step and ramp decks:
+    1. R_C's body on VDD and a 0.45 pF PC bootstrap to VDD: 196 mV at tt;
+       the ss -40 C start on the 1 ms ramp went from 616 to 883 us.
+    2. A hold capacitor on VREF (1.0 to 3.5 pF) with PC bootstraps of 50 fF
+       to 0.8 pF: 46..80 mV; every 0.1 pF on PC adds about 20 us to the
+       ss -40 C start (0.6 pF: 630 us).
+    3. PC bootstrapped to PG instead of VDD (no start-up cost, no gain:
+       297 mV), and twice the core current by halving every resistor (the
+       operating point broke: VREF 0.73 V at tt).
+    Chosen: R_C over an n-well on VDD, 50 fF on PC, 3.5 pF on VREF, no PG
+    MIM: 46, 44, 52 mV at tt, ss_cold, ff_hot, ss -40 C start 341 us on a
+    fast ramp. What the budget needs is PG and PC held to VDD within about
+    1 mV through the edge; a passive bootstrap that tight costs more
+    start-up than the 1 ms ramp allows at ss -40 C.
+29. **Sag read on a dead core (bench).** The step decks held 400 us before
+    the edge; with the larger capacitors the core at ss -40 C had not
+    started, and the deck printed a 13 mV "sag" of a VREF at 0 V. Fix: the
+    edge at 600 us, as in the whole-monitor decks, and a check that VREF is
+    within 1 % of its DC value before the edge (dc_err_pct).
+30. **REF_OK rose before VREF was valid.** DC sweep 1.0 -> 3.6 V on the
+    block bench ref_core_op: first at VDD = 1.18 V with VREF at 0.13 V
+    (tt): the PMOS pull-up fades at low VDD and a few nA tripped the
+    detector. A resistor pull-up moved it to 1.45 V with VREF at 0.33 V: at
+    low VDD the mirror runs on M_C's zero-VGS current, more than its settled
+    current at tt, so the replica's current alone cannot tell a formed loop.
+    Fix: MN_V, gated by VREF, in series with the replica's detector, over a
+    wide native diode. A native at L = 1.0 um failed its card's parameter
+    check at ff 105 C (as in 4): L = 1.2 um. REF_OK now rises at VDD = 1.62,
+    1.73, 1.55 V (tt, ss_cold, ff_hot) with VREF at 0.72, 1.04, 0.49 V.
+31. **REF_OK high 2 us into a fast ramp with the core dead (ss -40 C).** The
+    detector's node charged through R_PU's 8 Mohm and its distributed
+    capacitance to VSS, so it lagged VDD and the inverter read it as low.
+    Fix: R_PU's body on VDD and 50 fF from the node to VDD. REF_OK now rises
+    7 to 13 us before VREF is within 1 % (block bench ref_core_ramp).
+
+## Layout
+
+32. **First DRC of the drawn core: 165 latch-up errors in Magic (LU.2, LU.3),
+    then one nwell.4.** The MOS rows had well and substrate taps only at
+    their ends, and R_C's n-well was tapped only at its bottom. Fix: a tap
+    strip under every MOS cell, joined by local interconnect, and n-taps
+    every 40 um up the resistor well. Both DRC decks are now clean.
+
+## Divider, second round
+
+33. **Middle codes dipped on the step after the range was widened.** With
+    the trim section at 186 units and only taps 0, 16 and 31 held, TAP at
+    code 24 was 16 mV low 20 ns after the 3.3 -> 2.3 V step at ss_cold and
+    took 34 ns to come within 5 mV. Cause: TAP's MIM balanced its load for
+    code 16's ratio only, and the mux's on devices couple every tap to VDD
+    through their gates. Fix: TAP's MIMs go to VDD, to the hysteresis
+    complement and to the complements of the code bits, so they split as
+    r_fall(c) at every code, and every fourth tap is held: worst code 2,
+    -4.7 mV at 20 ns (block bench divider_step, every code).
