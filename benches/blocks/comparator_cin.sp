@@ -1,15 +1,9 @@
-* comparator_cin: small-signal capacitance at INM, the load on the divider tap
-* INP = 1.2 V; INM biased at INP + 70 mV (good), INP - 70 mV (BAD) and INP
-* (within 1 mV of the trip, where the first stage's gain adds Miller
-* capacitance through M2's gate-drain capacitance);
-* C = Im(I)/(2 pi f) at 100 kHz from the AC current of the INM source.
-* The operating point is the only analysis here, so it is checked:
-* OUT is printed in each state (out_good_v, out_bad_v, out_trip_v). Figures: cin_good_ff, cin_bad_ff, cin_trip_ff.
+* comparator_cin: input capacitance at INM
 .include ../../cells/comparator.spice
 
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 1
-bib ib 0 i = 0.25e-6*(temper+273.15)/300.15
+bib ib 0 i = 0.27e-6*(temper+273.15)/300.15
 vinp inp 0 1.2
 vinm inm 0 dc 1.27 ac 1
 
@@ -19,6 +13,7 @@ xhys hs out 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 rhs vdd hs 1meg
 cdg out 0 10f
 
+* C = Im(I)/(2 pi f) at 100 kHz, with INM good, BAD and at the trip
 .control
 set num_threads=1
 alter vinm dc = 1.27

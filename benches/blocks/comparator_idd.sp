@@ -1,16 +1,12 @@
-* comparator_idd: supply current from a transient (bench e)
-* Run at tt (3.3 V, 27 C). INM = INP + 70 mV (good, the idle state) for the
-* first 20 us, INP - 70 mV (BAD) after; mean current from VDD over the last
-* 5 us of each state, with the IB diode's current included (it comes from
-* VDD through the comparator's own diode).
-* Figures: idd_good_ua, idd_bad_ua.
+* comparator_idd: supply current
 .include ../../cells/comparator.spice
 
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 1
-bib ib 0 i = 0.25e-6*(temper+273.15)/300.15
+bib ib 0 i = 0.27e-6*(temper+273.15)/300.15
 vinp inp_s 0 1.2
 rinp inp_s inp 10k
+* INM: INP + 70 mV (good) to 20 us, then INP - 70 mV (BAD)
 vinm inm_s 0 pwl(0 1.27 20u 1.27 20.01u 1.13)
 rinm inm_s inm 10k
 
@@ -26,6 +22,7 @@ cdg out 0 10f
 set num_threads=1
 save v(out) v(vdd) i(vmdut)
 tran 10n 40u 0 20n
+* mean over the last 5 us of each state
 meas tran ig avg i(vmdut) from=15u to=20u
 meas tran ib avg i(vmdut) from=35u to=40u
 meas tran og find v(out) at=20u

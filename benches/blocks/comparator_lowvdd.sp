@@ -1,17 +1,10 @@
-* comparator_lowvdd: trip against supply at the bottom of the range (bench b)
-* Run at ss_cold (ss, -40 C). INP = 1.25 V (top of VREF's range); INM swept
-* slowly, 1.20 -> 1.30 -> 1.20 V over 2 ms, at VDD = 2.60, 2.45, 2.40 and
-* 2.30 V (the supply source is altered between runs). Trip = INM - INP where
-* OUT falls through VDD/2 with INM rising. At 2.30 V OUT is also read with INM at
-* INP - 70 mV (where TAP sits at that supply for a 2.45 V or higher threshold).
-* Figures: trip_2v60_mv, trip_2v45_mv, trip_2v40_mv, trip_2v30_mv,
-* dtrip_mv (2.45 V against 2.60 V; under 2 mV), out_2v45_at_1v18_v and
-* out_2v30_at_1v18_v (OUT with INM = 1.18 V: near VDD, BAD).
+* comparator_lowvdd: trip at the bottom of the supply
 .include ../../cells/comparator.spice
 
 vdd vdd_s 0 2.6
 rdd vdd_s vdd 1
-bib ib 0 i = 0.25e-6*(temper+273.15)/300.15
+bib ib 0 i = 0.27e-6*(temper+273.15)/300.15
+* INP at the top of VREF's range; INM slow triangle
 vinp inp_s 0 1.25
 rinp inp_s inp 10k
 vinm inm_s 0 pwl(0 1.20 1m 1.30 2m 1.20)
@@ -26,6 +19,7 @@ cdg out 0 10f
 .control
 set num_threads=1
 save v(out) v(inm)
+* trip at 2.60, 2.45, 2.40, 2.30 V; OUT with INM = 1.18 V (BAD)
 * each tran opens a new plot, so the figures are kept in variables
 alter vdd dc = 2.60
 tran 100n 2m 0 200n

@@ -1,14 +1,10 @@
-* comparator_supplystep: no false BAD from supply steps while the inputs
-* read good. INP = 1.2 V, INM = 1.27 V (good) throughout. VDD (through
-* 1 ohm) 3.3 V -> 2.3 V in 10 ns at 3 us, 50 ns flat, back to 3.3 V in
-* 10 ns (the droop); then 3.3 -> 2.3 V at 6 us, held, back at 9 us.
-* Figures: out_max_droop_v (highest OUT from 3 us to 6 us), out_max_step_v
-* (from 6 us to 12 us), out_end_v (OUT at 12 us). OUT stays low: under 0.5 V.
+* comparator_supplystep: no false BAD on supply steps
 .include ../../cells/comparator.spice
 
+* inputs good throughout; a 50 ns droop at 3 us, a step at 6..9 us
 vdd vdd_s 0 pwl(0 3.3 3u 3.3 3.01u 2.3 3.06u 2.3 3.07u 3.3 6u 3.3 6.01u 2.3 9u 2.3 9.01u 3.3 12u 3.3)
 rdd vdd_s vdd 1
-bib ib 0 i = 0.25e-6*(temper+273.15)/300.15
+bib ib 0 i = 0.27e-6*(temper+273.15)/300.15
 vinp inp_s 0 1.2
 rinp inp_s inp 10k
 vinm inm_s 0 1.27

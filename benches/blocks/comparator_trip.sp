@@ -1,16 +1,12 @@
-* comparator_trip: DC trip point at zero mismatch (bench a)
-* INP = 1.2 V; INM swept slowly (triangle 1.15 -> 1.25 -> 1.15 V over 2 ms,
-* 0.1 mV/us, so a 300 ns delay moves a crossing by 0.03 mV). The trip is
-* read where OUT crosses VDD/2: rising INM (OUT falls, BAD -> good) and
-* falling INM (OUT rises). Figures: trip_up_mv, trip_dn_mv (INM - INP).
-* IB: ideal sink, 0.25 uA x T/300.15 K (PTAT, as ref_core's IBC).
+* comparator_trip: DC trip without mismatch
 .include ../../cells/comparator.spice
 
 vdd vdd_s 0 {vdd}
 rdd vdd_s vdd 1
-bib ib 0 i = 0.25e-6*(temper+273.15)/300.15
+bib ib 0 i = 0.27e-6*(temper+273.15)/300.15
 vinp inp_s 0 1.2
 rinp inp_s inp 10k
+* 0.1 mV/us triangle: a 300 ns delay moves a crossing 0.03 mV
 vinm inm_s 0 pwl(0 1.15 1m 1.25 2m 1.15)
 rinm inm_s inm 10k
 

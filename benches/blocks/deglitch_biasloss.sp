@@ -1,7 +1,4 @@
-* deglitch_biasloss: the bias collapses while the supply is good.  IN = 0
-* (through 10 kohm); the bench's ideal sink draws IB = 0.10 uA x (T/300.15 K)
-* and drops to zero in 10 ns at 1 us.  Prints OUT before the loss (must be low)
-* and the time from the loss to OUT rising through VDD/2 (reset by default).
+* deglitch_biasloss: RST when IB collapses
 .include ../../cells/deglitch.spice
 .include ../../cells/rst_out.spice
 vdd  vdda 0 {vdd}
@@ -10,10 +7,12 @@ vddl vddla 0 {vdd}
 rvddl vddla VDDL 1
 vin  ina 0 0
 rin  ina IN 10k
-* the bias sink: a B source so that it follows the corner's temperature
+* the bias sink, cut at 1 us in 10 ns: a B source so that it follows the corner's temperature
 vsw  sw 0 pwl(0 1 1u 1 1.01u 0)
 bib  IB 0 i={0.10u*(temper+273.15)/300.15}*v(sw)
-xd   VDD 0 IN IB OUT deglitch
+vok  oka 0 {vdd}
+rok  oka OK 100k
+xd   VDD 0 IN IB OK OUT deglitch
 xo   VDDL 0 OUT RN rst_out
 rpu  VDDL RN 100k
 cpu  RN 0 1p

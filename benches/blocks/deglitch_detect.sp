@@ -1,14 +1,14 @@
-* deglitch_detect: the bias detect's threshold.  IN = 0 (through 10 kohm), IB
-* swept 0 -> 100 nA by the bench's ideal sink (DC); prints the IB at which OUT
-* leaves reset (falls through VDD/2).  It must sit well below the weakest live
-* bias, 0.06 uA (IBD x0.6), and well above zero.
+* deglitch_detect: bias-detect threshold
 .include ../../cells/deglitch.spice
 vdd  vdda 0 {vdd}
 rvdd vdda VDD 1
 vin  ina 0 0
 rin  ina IN 10k
+* IB swept 0 -> 100 nA in DC; threshold where OUT leaves reset
 ib   IB 0 0
-xd   VDD 0 IN IB OUT deglitch
+vok  oka 0 {vdd}
+rok  oka OK 100k
+xd   VDD 0 IN IB OK OUT deglitch
 cl   OUT 0 30f
 .save v(OUT) v(VDD)
 .control

@@ -1,9 +1,4 @@
-* deglitch_pulse: short BAD pulses must not pass.  Ten IN pulses, 60..240 ns in 20 ns steps,
-* wide at VDD/2 (10 ns edges, through 10 kohm), each on its own deglitch, at
-* IB = 0.10 uA x (T/300.15 K) x 1.2 (the fast bias: shortest filter) and x1.
-* A pulse passes when OUT crosses VDD/2.  Prints the longest pulse below the
-* shortest one that passes (-1 if all pass) for each bias, and whether 80 ns passes (0 = no).
-* Each OUT drives an rst_out with 100 kohm / 1 pF on RST_N.
+* deglitch_pulse: short-pulse rejection
 .include ../../cells/deglitch.spice
 .include ../../cells/rst_out.spice
 
@@ -16,12 +11,14 @@ rvddl vddla VDDL 1
 vin INA 0 pwl(0 0 100n 0 110n {vdd} {(100+pw)*1n} {vdd} {(110+pw)*1n} 0)
 rin INA IN 10k
 bib IB 0 i={0.10u*ibk*(temper+273.15)/300.15}
-xd  VDD 0 IN IB OUT deglitch
+rok VDD OK 100k
+xd  VDD 0 IN IB OK OUT deglitch
 xo  VDDL 0 OUT RN rst_out
 rpu VDDL RN 100k
 cpu RN 0 1p
 .ends pleg
 
+* pulses 60..240 ns at 1.2 x IB (f) and 1 x IB (n)
 xf60 VDD VDDL of60 pleg pw=60 ibk=1.2
 xf80 VDD VDDL of80 pleg pw=80 ibk=1.2
 xf100 VDD VDDL of100 pleg pw=100 ibk=1.2

@@ -1,10 +1,7 @@
-* deglitch_ramp_nobias: reset by default while the bias is dead.  deglitch and
-* rst_out in series, IB carrying no current (a 0 A sink), IN = 0 through
-* 10 kohm (a BAD that reads "good"), VDD ramping 0 -> 3.6 V (through 1 ohm) in
-* 10 us (copy f) and in 1 ms (copy s).  RST_N loaded with 100 kohm to VDD and
-* 1 pF.  Prints the highest RST_N / VDD once VDD is above 1.0 V (< 0.1).
+* deglitch_ramp_nobias: reset on unbiased supply ramps
 .include ../../cells/deglitch.spice
 .include ../../cells/rst_out.spice
+* 10 us (f) and 1 ms (s) ramps to 3.6 V; IB dead, BAD and OK low
 vddf vfa 0 pwl(0 0 10u {3.6 + 0} 1m {3.6 + 0})
 rvddf vfa VDDf 1
 vdds vsa 0 pwl(0 0 1m {3.6 + 0})
@@ -13,7 +10,8 @@ rvdds vsa VDDs 1
 .subckt chain VDD RN
 rin 0 IN 10k
 ib  IB 0 0
-xd  VDD 0 IN IB RST deglitch
+rok 0 OK 100k
+xd  VDD 0 IN IB OK RST deglitch
 xo  VDD 0 RST RN rst_out
 rpu VDD RN 100k
 cpu RN 0 1p

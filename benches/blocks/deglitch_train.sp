@@ -1,9 +1,4 @@
-* deglitch_train: a train of ten 50 ns BAD pulses (at VDD/2; 10 ns edges,
-* through 10 kohm) every 200 ns must give no OUT: the fast clear empties the
-* timing capacitor between pulses, so pulses do not add up.  Two copies:
-* IB = 0.10 uA x (T/300.15 K) x 1.2 (fast bias) and x 1.
-* Prints the highest OUT (must stay below VDD/2), the timing node's peak over
-* the train, and its level just before the last pulse (rest level).
+* deglitch_train: droop train
 .include ../../cells/deglitch.spice
 .include ../../cells/rst_out.spice
 
@@ -11,12 +6,14 @@ vdd  vdda 0 {vdd}
 rvdd vdda VDD 1
 vddl vddla 0 {vdd}
 rvddl vddla VDDL 1
+* ten 50 ns pulses every 200 ns
 vin  ina 0 pulse(0 {vdd} 100n 10n 10n 40n 200n 10)
 
 .subckt tleg VDD VDDL INA OUT ibk=1
 rin INA IN 10k
 bib IB 0 i={0.10u*ibk*(temper+273.15)/300.15}
-xd  VDD 0 IN IB OUT deglitch
+rok VDD OK 100k
+xd  VDD 0 IN IB OK OUT deglitch
 xo  VDDL 0 OUT RN rst_out
 rpu VDDL RN 100k
 cpu RN 0 1p
