@@ -1,45 +1,59 @@
 * ref_core: native-NMOS bandgap reference
 .subckt ref_core VDD VSS VREF IBC IBD REF_OK
 
-* PMOS mirror
-* Unit W/L 2/4, moderate inversion (VSG 1.08 V tt, 1.23 V ss -40 C).
+* PMOS mirror, each unit stacked on its own cascode
+* Unit W/L 2/4, moderate inversion (VSG 1.08 V tt, 1.23 V ss -40 C); its
+* cascode W/L 2/1 shares the unit's diffusion, so the node between them has
+* no wire: a wired node to VSS lagged a supply step and cut the mirror off.
 * Units are repeated instances so that each draws its own mismatch.
 * M3 diode, 1 unit
-xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 * M6, K1 = 3 units into R_A
-xm6a x6 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6b x6 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6c x6 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6a x6a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk6a s1 pc x6a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm6b x6b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk6b s1 pc x6b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm6c x6c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk6c s1 pc x6c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 * M4, K2 = 12 units into VREF
-xm4a x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4b x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4c x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4d x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4e x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4f x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4g x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4h x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4i x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4j x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4k x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4l x4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a x4a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4a vref pc x4a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4b x4b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4b vref pc x4b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4c x4c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4c vref pc x4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4d x4d pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4d vref pc x4d vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4e x4e pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4e vref pc x4e vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4f x4f pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4f vref pc x4f vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4g x4g pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4g vref pc x4g vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4h x4h pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4h vref pc x4h vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4i x4i pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4i vref pc x4i vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4j x4j pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4j vref pc x4j vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4k x4k pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4k vref pc x4k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4l x4l pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk4l vref pc x4l vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 * M7, M = 2 units into M5
-xm7a x7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7b x7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm7a x7a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk7a vg pc x7a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm7b x7b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 * M8, 1 unit into the bias diode
-xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 * MO, 2 units into the REF_OK load
-xmoa xo pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmob xo pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* PMOS cascodes, W/L 4/2 a unit
-* They hold each mirror device's VSD (line regulation 43 -> 1.1 mV, tt).
-xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xk6 s1 pc x6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xk4 vref pc x4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.9 as=13.9 pd=96.6 ps=96.6
-xk7 vg pc x7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xko ok1 pc xo vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 
 * R_C, 7 segments of the R_G unit
 * Sets PC = PG - I_N1 R_C. Its body is an n-well on VDD, so that its

@@ -205,3 +205,46 @@ command's single-bench run on the schematic.
     complement and to the complements of the code bits, so they split as
     r_fall(c) at every code, and every fourth tap is held: worst code 2,
     -4.7 mV at 20 ns (block bench divider_step, every code).
+
+## The drawn core on the step
+
+34. **The extracted core sagged 123 mV where the schematic sagged 46 mV
+    (tt).** Block bench ref_core_step on the extracted netlist: at the edge
+    the node between the mirror units and their shared cascode (x4, 89 fF of
+    wire across the common-centroid array, 22 fF of it to VSS) lagged VDD and
+    rose above it, so the mirror's drain-source voltage went to zero, VSG
+    fell 147 mV and the core lost its current for about a microsecond.
+    Bootstrap MIMs of 0.2 pF on PG or PC gained 1 to 7 mV and cost up to
+    270 us of start at ss -40 C. Fix: every mirror unit stacked on its own
+    cascode (W/L 2/1) in one diffusion strip, so the node between them has
+    no wire. Schematic after: 41, 39, 45 mV (tt, ss_cold, ff_hot), start at
+    ss -40 C 361 us; VREF at ss_cold moved from 1.118 to 1.206 V.
+
+## Comparator and deglitch, second round
+
+35. **Comparator 384 ns at ss_cold (whole-monitor step).** A long, strongly
+    inverted 5 V NMOS load put D and X's trip near 1.1..1.5 V, so X climbed
+    from 0 V with about 90 fF on it, and TAP's fall pulled the tail node
+    down through M2's gate. Fix: a native degenerated load (D swings to
+    about 0.5 V), a second stage copied from the load device so that it
+    trips at D's level, tail 8 x IB: 122 ns at 53 mV of overdrive (block
+    bench comparator_delay, ss_cold).
+36. **Bias line starved on the step.** With IBC's wire and the sinks'
+    junctions on the line, 0.1 pF to VDD let the comparator's bias line lose
+    about 0.2 V of drive on the 1 V step, and the 53 mV delay went to
+    192..209 ns at ss_cold (whole-monitor step). Fix: 0.5 pF to VDD
+    (122 ns); the deglitch's line got 0.29 pF.
+37. **Deglitch latch woke up released on biased ramps.** Block bench
+    deglitch_ramp_bias: RST_N/VDD reached 1.0 at ss_cold on both ramps.
+    With its set input low both latch states hold, and the release side's
+    pull-up conducted from 0 V. Fix: a weak pull-up on that side and 32 fF
+    on its node: RST_N/VDD at most 0.047.
+38. **Latch flipped in a transient with a 2 ns step at ff_hot** (numerical;
+    a 0.1 ns step held). Fix: the set input's PMOS at the VDD end of its
+    stack and a long inverter before it, so its edge spans a few ns.
+39. **Hold-off too short for the 1 ms ramp at tt (whole-monitor ramp).** With
+    4 us of hold-off RST_N was released for about 3 us at VDD = 1.70 V:
+    REF_OK rose at 1.687 V with VREF at 0.77 V, still below TAP, and the
+    comparator already read a good supply. Fix: the hold-off capacitor from
+    0.29 to 0.88 pF: 12.0, 15.0, 8.0 us at tt, ss_cold, ff_hot (block bench
+    deglitch_ok), longer than REF_OK's lead of 7 to 13 us over VREF's 1 %.
