@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff pending netlists ref-dead dr-runs clean
+.PHONY: sim test pytest signoff pending netlists ref-dead dr-runs crossings clean
 
 # The main job: the whole monitor on the slow supply triangle at tt.
 sim:
@@ -52,3 +52,28 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/render.py
+
+# Recorded ref_core runs with mismatch, outside CI (design review R10, DR9, V2):
+# forced-VREF sweep at ss -40 C, 300 samples at -40/27/105 C, REF_OK's trip.
+.PHONY: ref-forced ref-mc ref-refok
+ref-forced:
+	$(PYTHON) tools/refruns.py forced --samples 30
+
+ref-mc:
+	$(PYTHON) tools/refruns.py mc --samples 300
+
+ref-refok:
+	$(PYTHON) tools/refruns.py refok
+
+# Crossings that the specification's ranges allow, outside CI: each block's
+# shortest bench once at ff 105 C at 2.7 V, at ss -40 C with low passives,
+# and at ff 105 C with high passives (results in doc/design_review.rst).
+CROSS_DECKS = ref_core_op divider_dc comparator_trip deglitch_set rst_out_hold
+crossings:
+	@set -e; for d in $(CROSS_DECKS); do \
+	  p=""; [ $$d = divider_dc ] && p="--param code=16 --param hys=0"; \
+	  $(BLOCKSIM) benches/blocks/$$d.sp --corner ff_hot --vdd 2.7 --tag fast27 $$p > build/cross-$$d-fast27.log; \
+	  $(BLOCKSIM) benches/blocks/$$d.sp --corner ss_cold --res low --cap low --tag lowrc $$p > build/cross-$$d-lowrc.log; \
+	  $(BLOCKSIM) benches/blocks/$$d.sp --corner ff_hot --vdd 2.7 --res high --cap high --tag highrc $$p > build/cross-$$d-highrc.log; \
+	  echo "== $$d"; grep -E "^[a-z_0-9]+ = " build/cross-$$d-*.log; \
+	done

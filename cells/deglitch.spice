@@ -93,11 +93,12 @@ xmnt  TRIP S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=
 xmpk  OKB OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnk  OKB OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold-off: CH charged by 1 x IB
-* T_hold = C_CH x V_trip / I_B, about 12 us at tt with IB = 0.1 uA: REF_OK
-* rises 7 to 13 us before VREF is within 1 %. Change the hold-off with CH's
-* size (0.88 pF, 21 um square) alone.
-xmph  CH  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold-off: CH charged by about IB / 10
+* T_hold = C_CH x V_trip / I_CH, about 120 us at tt with IB = 0.1 uA: on a
+* slow ramp REF_OK rises up to 115 us before VREF is within 1 %, and near
+* 1.7 V, 250 us before the rising threshold, so the 1 ms ramp's release is
+* not delayed. Change the hold-off with MPH's W/L (0.42/17) or CH alone.
+xmph  CH  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xch   CH  VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * restart: OK low empties CH
 xmnh  CH  OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

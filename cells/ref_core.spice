@@ -49,11 +49,16 @@ xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 p
 * M8, 1 unit into the bias diode
 xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
 xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-* MO, 2 units into the REF_OK load
+* MO, 2 units into the REF_OK load R_OK
 xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
 xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
 xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+* MO2, 2 units into the REF_OK reference load
+xmoc xoc pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
 
 * R_C, 7 segments of the R_G unit
 * Sets PC = PG - I_N1 R_C. Its body is an n-well on VDD, so that its
@@ -211,12 +216,48 @@ xro36 o35 o36 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro37 o36 o37 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro38 o37 o38 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro39 o38 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* level detect: MN_OK in series with MN_V
+* R_OK2, 23 segments (0.6 R_OK)
+* With headroom OK1's tap at 26 of 39 segments sits 13 % above OK2; as VDD
+* falls OK1, the higher node, clips first and OK2 overtakes the tap, at a
+* supply that rises with temperature, as the core's own limit does.
+xrq1 ok2 q1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq4 q3 q4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq5 q4 q5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq6 q5 q6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq7 q6 q7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq8 q7 q8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq9 q8 q9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq10 q9 q10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq11 q10 q11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq14 q13 q14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq15 q14 q15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq16 q15 q16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq17 q16 q17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq18 q17 q18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq19 q18 q19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq20 q19 q20 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq21 q20 q21 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq22 q21 q22 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq23 q22 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* tap of OK1 > OK2: NMOS pair, tail from the bias line (4 units, I_N1)
+xmca na o13 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcb ncp ok2 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct1 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct2 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct3 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct4 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcl1 na na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcl2 ncp na vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* level detect: MN_OK (tap of OK1 > OK2) in series with MN_V
 * At low VDD the mirror runs on M_C's zero-VGS current, more than its
-* settled current at tt, while VREF's loop has not formed: OK1 alone would
-* pass. MN_V adds VREF above an NMOS threshold; MN_V is wide so that it
+* settled current at tt, while VREF's loop has not formed: the pair alone
+* would pass. MN_V adds VREF above an NMOS threshold; MN_V is wide so that it
 * passes R_PU's current with VREF at its ss -40 C value.
-xmnok nd ok1 ns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnok nd ncp ns vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnv ns vref nv vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * native diode: lifts the VREF level by a native threshold (to about 0.9 V)
 xmnd nv nv vss vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -10,6 +10,7 @@ Each run has its own folder: build/blocks/DECK/CORNER[-TAG]/.
 
     python3 tools/blocksim.py benches/blocks/ref_core_op.sp --corner tt
     python3 tools/blocksim.py DECK --corner ss_cold --temp 105 --vdd 2.45 --param code=16
+    python3 tools/blocksim.py DECK --corner ss_cold --res low --cap low   # a crossing
 
 Prints the deck's output; exits non-zero when ngspice fails or prints an
 error, so that a failed simulation is never read as a figure.
@@ -62,13 +63,19 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float)
+    ap.add_argument("--res", choices=["low", "nom", "high"], help="resistor corner, instead of the corner's")
+    ap.add_argument("--cap", choices=["low", "nom", "high"], help="capacitor corner, instead of the corner's")
     ap.add_argument("--param", action="append", default=[], help="NAME=VALUE, as .param")
     ap.add_argument("--tag", default="", help="suffix of the run folder")
     a = ap.parse_args()
     table = corners()
     if a.corner not in table:
         sys.exit(f"blocksim: no corner {a.corner!r}; the corners are {', '.join(table)}")
-    corner = table[a.corner]
+    corner = dict(table[a.corner])
+    for key in ("res", "cap"):
+        value = getattr(a, key)
+        if value:
+            corner[key] = None if value == "nom" else value
     temp = corner["temp"] if a.temp is None else a.temp
     vdd = corner["vdd"] if a.vdd is None else a.vdd
     deck = pathlib.Path(a.deck).resolve()

@@ -47,7 +47,7 @@ xd VDD VDDL ind okd OUTd leg
 .control
 set num_threads=1
 save v(VDD) v(OUTa) v(OUTb) v(OUTc) v(OUTd) v(xa.OK) v(xc.OK) v(xb.IN) v(xb.xd.X) v(xa.IN)
-tran 2n 30u
+tran 2n 200u
 meas tran vv find v(VDD) at=0.5u
 let thr = vv/2
 * a: set by BAD, held while OK is low, released a hold-off after OK rises

@@ -10,6 +10,11 @@ print v(vref) i(vdd) v(refok) v(xref.ok1) v(xref.pg) v(xref.pc) v(xref.s1) v(xre
 dc vdd 1.0 3.6 0.01
 meas dc vdd_ok when v(refok)=1.0 rise=1
 meas dc vref_at_ok find v(vref) when v(refok)=1.0 rise=1
+* VDD below which VREF is under TAP at code 16 (0.48 VDD): release unsafe
+let tap16 = 0.48*v(vdd)
+meas dc vdd_unsafe when v(vref)=tap16 rise=1
+* REF_OK at the lowest supply where release may be due
+meas dc ok_245 find v(refok) at=2.45
 * line change from 2.3 to 3.59 V
 meas dc vref_23 find v(vref) at=2.3
 meas dc vref_36 find v(vref) at=3.59
