@@ -1,14 +1,12 @@
-* droop: VDD 3.3 -> 2.3 V (10 ns), 50 ns flat, back to 3.3 V (10 ns) at 600 us,
-* after start-up at 3.3 V (the reference takes about 0.35 ms to start at
-* ss -40 C). rst_min_v: the lowest RST_N over the next 5 us (100 kohm to VDD
-* and 1 pF follow VDD down; a reset pulls RST_N to VSS); measure_droop.spi.
+* droop: one 50 ns droop 3.3 -> 2.3 V
+* 10 ns edges at 1 ms, after start-up; RST_N's minimum over the next 5 us.
 .param code=16
 .include $ROOT/benches/harness.spi
-vsup sup 0 pwl(0 0 20u {3.3 + 0} 600u {3.3 + 0} 600.01u 2.3 600.06u 2.3 600.07u {3.3 + 0})
-vtev tev 0 600u
+vsup sup 0 pwl(0 0 20u {3.3 + 0} 1000u {3.3 + 0} 1000.01u 2.3 1000.06u 2.3 1000.07u {3.3 + 0})
+vtev tev 0 1000u
 .control
 save v(rh) v(rst_n)
-tran 1n 605u 0 20n
+tran 1n 1005u 0 20n
 .endc
 .include $ROOT/benches/measure_droop.spi
 .end

@@ -2,63 +2,65 @@
 .subckt ref_core VDD VSS VREF IBC IBD REF_OK
 
 * PMOS mirror, each unit stacked on its own cascode
-* Unit W/L 2/4, moderate inversion (VSG 1.08 V tt, 1.23 V ss -40 C); its
-* cascode W/L 2/1 shares the unit's diffusion, so the node between them has
-* no wire: a wired node to VSS lagged a supply step and cut the mirror off.
+* Unit W/L 4/8 (32 um^2): the mirror's mismatch dominates VREF's spread,
+* 8.4 % sigma at 2/4, 4.2 % at 4/8 (40 samples, tt); the ss -40 C start
+* goes from 400 to 620 us. Its cascode W/L 4/1 shares the unit's diffusion,
+* so the node between them has no wire: a wired node to VSS lagged a supply
+* step and cut the mirror off.
 * Units are repeated instances so that each draws its own mismatch.
 * M3 diode, 1 unit
-xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * M6, K1 = 3 units into R_A
-xm6a x6a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk6a s1 pc x6a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm6b x6b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk6b s1 pc x6b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm6c x6c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk6c s1 pc x6c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm6a x6a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk6a s1 pc x6a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm6b x6b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk6b s1 pc x6b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm6c x6c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk6c s1 pc x6c vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * M4, K2 = 12 units into VREF
-xm4a x4a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4a vref pc x4a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4b x4b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4b vref pc x4b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4c x4c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4c vref pc x4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4d x4d pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4d vref pc x4d vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4e x4e pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4e vref pc x4e vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4f x4f pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4f vref pc x4f vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4g x4g pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4g vref pc x4g vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4h x4h pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4h vref pc x4h vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4i x4i pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4i vref pc x4i vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4j x4j pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4j vref pc x4j vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4k x4k pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4k vref pc x4k vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm4l x4l pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk4l vref pc x4l vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm4a x4a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4a vref pc x4a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4b x4b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4b vref pc x4b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4c x4c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4c vref pc x4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4d x4d pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4d vref pc x4d vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4e x4e pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4e vref pc x4e vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4f x4f pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4f vref pc x4f vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4g x4g pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4g vref pc x4g vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4h x4h pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4h vref pc x4h vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4i x4i pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4i vref pc x4i vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4j x4j pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4j vref pc x4j vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4k x4k pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4k vref pc x4k vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4l x4l pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk4l vref pc x4l vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * M7, M = 2 units into M5
-xm7a x7a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk7a vg pc x7a vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xm7b x7b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm7a x7a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk7a vg pc x7a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm7b x7b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * M8, 1 unit into the bias diode
-xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * MO, 2 units into the REF_OK load R_OK
-xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 * MO2, 2 units into the REF_OK reference load
-xmoc xoc pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
-xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xmoc xoc pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
+xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 
 * R_C, 7 segments of the R_G unit
 * Sets PC = PG - I_N1 R_C. Its body is an n-well on VDD, so that its
@@ -79,9 +81,10 @@ xcbc vdd pc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * M_C, W/L 50/1.2: its zero-VGS current starts the core
 * (L = 1.2, not 1.0: the card fails its parameter check at ff 105 C)
 xmc pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-* M_C2, 12 units of M_C on M2's drain
-* The kit's native has a positive Vth; with M_C2 both pair devices see
-* the same cascode at 1:12, so the loop has a single crossing.
+* M_C2, 8 units of M_C on M2's drain
+* The kit's native has a positive Vth; M_C2 keeps M2's drain up at low
+* VREF so that the loop has a single crossing. At 12 units (K2) 4 of 40
+* mismatch samples still had a low stable point at -40 C; at 8, none.
 xmcb1 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmcb2 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmcb3 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -90,10 +93,6 @@ xmcb5 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd
 xmcb6 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmcb7 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmcb8 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb9 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb10 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb11 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb12 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * M1, M2: native pair, W/L 40/2
 xm1 d1 vg s1 vss sky130_fd_pr__nfet_05v0_nvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm2 d2 vg s2 vss sky130_fd_pr__nfet_05v0_nvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -244,8 +243,8 @@ xrq21 q20 q21 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq22 q21 q22 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq23 q22 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * tap of OK1 > OK2: NMOS pair, tail from the bias line (4 units, I_N1)
-xmca na o13 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcb ncp ok2 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmda na o13 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdb ncp ok2 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct1 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct2 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct3 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
