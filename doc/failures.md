@@ -248,3 +248,61 @@ command's single-bench run on the schematic.
     comparator already read a good supply. Fix: the hold-off capacitor from
     0.29 to 0.88 pF: 12.0, 15.0, 8.0 us at tt, ss_cold, ff_hot (block bench
     deglitch_ok), longer than REF_OK's lead of 7 to 13 us over VREF's 1 %.
+
+## Release, headroom and mismatch
+
+40. **Reset released on the way down (1 ms ramp, tt and ff_hot; signoff
+    sim ramp, schematic).** held_ratio 1.04 (tt) and 1.24 (ff_hot) after
+    the assertion: below about 1.65 V (tt) the core loses headroom and VREF
+    falls under TAP while REF_OK, which only asked for the replica's current
+    and VREF above a threshold, was still high. When hot the window was
+    0.15 V wide (REF_OK high from 1.55..1.71 V, VREF under TAP below
+    1.71..1.87 V; block bench ref_core_op at nine points). Fix: REF_OK also
+    asks that a tap of R_OK (26 of 39 segments) stand above a second replica
+    load of 0.6 R_OK: as VDD falls the higher node clips first, at a supply
+    that rises with temperature as the core's own limit does. REF_OK now
+    rises at 2.20..2.40 V when hot, above that limit, and is high at 2.45 V
+    at all nine points.
+41. **Release 100 mV early at ss_cold on the 1 ms ramp.** REF_OK rose 33 us
+    before VREF was within 1 %, and up to 114 us before it on the slow ramp
+    at tt and ff_hot (block bench ref_core_ramp, 1 ms): on a slow ramp
+    REF_OK rises near 1.6 V, well before the supply lets VREF settle. Fix:
+    the hold-off charged by about IB / 10: 96, 104, 78 us at tt, ss_cold,
+    ff_hot (block bench deglitch_ok). REF_OK rises near 1.7..2.4 V, at least
+    50 us of the 1 ms ramp before the rising threshold.
+42. **VREF's spread with mismatch 8.4..11 % (budget 1.5 %).** Recorded runs
+    (make ref-mc, 300 and 40 samples, tt): the native pair at four times the
+    area changed nothing (8.3 %); the mirror units at four times the area
+    halved it (4.2 %), as the architecture's linearisation says. Fix: mirror
+    units 4/8 (32 um^2), cascodes 4/1. Cost: the ss -40 C start on a fast
+    ramp went from about 400 to 615 us, so the whole-monitor decks now hold
+    1 ms before their events. Still over the 1.5 % budget: see
+    signoff/pending.
+43. **A low stable point in mismatch samples (design review R10).** Forced-VREF
+    sweep at ss -40 C: 6 of 30 samples crossed three times, with a low state
+    at 0.05..0.26 V; 56 of 300 samples at tt -40 C had more than one
+    crossing. M_C2 at 12 units sank nearly all of M_C's current through M2
+    at low VREF. Fix: M_C2 at 8 units (a cascode only at the operating
+    point): none of 40 samples at -40 C crossed more than once.
+44. **Line change 12.8 mV at ss_cold with the larger mirror.** With 4/8 units
+    and 4/2 cascodes VREF fell to 1.126 V at ss_cold and bowed by 14 mV from
+    2.2 to 3.6 V: the L = 2 cascodes left the mirror too little VSD at
+    -40 C. A longer R_C did nothing; cascodes at 4/1 restored 1.206 V and
+    1.0 mV (block bench ref_core_op).
+45. **The threshold deck missed low readings (bench).** It fell only to
+    2.2 V, and a sample whose VREF is 12 % low reads 2.17 V at code 16: 5 of
+    16 mismatch runs at tt -40 C gave no figure. Fix: the deck falls to
+    2.0 V, below the lowest reading the trim range takes, from 3.1 V.
+46. **A plain operating point misreads VREF in mismatch runs.** With three
+    crossings a DC solve returns any of them: 24 of 300 samples landed on a
+    low state, and a nodeset put two on the unstable middle one. Fix: the
+    recorded runs read VREF as the highest zero of the current into a forced
+    VREF (within 6 uV of the operating point on the nominal core).
+47. **Stacked mirror layout, first cuts.** (a) LVS counted 4 extra pfets: a
+    stacked dummy with every terminal on VDD extracts as two devices around a
+    floating node, so neither is dropped; a VDD contact between its gates
+    fixed it. (b) nwell.9 (KLayout) and diff/tap.21 (Magic): the well added
+    under PG and PC joins the 5 V PMOS wells, so it and every well it merges
+    with needs the thick-oxide marker. (c) PG kept 14..17 fF to VSS over the
+    well: the fringe reaches the substrate past the well's edge; PG and PC
+    on the first tracks and the well over their stubs gave 2.1 fF.
