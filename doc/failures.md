@@ -268,8 +268,11 @@ command's single-bench run on the schematic.
     at tt and ff_hot (block bench ref_core_ramp, 1 ms): on a slow ramp
     REF_OK rises near 1.6 V, well before the supply lets VREF settle. Fix:
     the hold-off charged by about IB / 10: 96, 104, 78 us at tt, ss_cold,
-    ff_hot (block bench deglitch_ok). REF_OK rises near 1.7..2.4 V, at least
-    50 us of the 1 ms ramp before the rising threshold.
+    ff_hot (block bench deglitch_ok). REF_OK rises at 1.55..1.75 V at -40 and
+    27 C, 70 us or more of the 1 ms ramp before the rising threshold; at
+    105 C it rises at 2.20..2.40 V (the headroom test of 40), so on the ss
+    process at 105 C the hold-off ends after the rising threshold and the
+    1 ms release comes late there (no bench runs that point).
 42. **VREF's spread with mismatch 8.4..11 % (budget 1.5 %).** Recorded runs
     (make ref-mc, 300 and 40 samples, tt): the native pair at four times the
     area changed nothing (8.3 %); the mirror units at four times the area
