@@ -1,16 +1,20 @@
-Design review of the kudmon plan
-================================
+Design review of kudmon
+=======================
 
-The plan of kudmon's blocks, ports and budgets was reviewed
-before any design work, by hand and without simulation. This table keeps each
-finding, its fix, the test or run that covers it, and that run's result now.
-Later findings, met in simulation while building the first cut (K1..K3), and
-the cases of a second reading of the plan (C1, C2) follow in the same form.
+The plan of kudmon's blocks, ports and budgets was reviewed before any design
+work, by hand and without simulation (DR1..DR10). Findings met in simulation
+while building the first cut (K1..K3), the cases of a second reading of the
+plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
+review of the third version of the plan (V1..V5) follow in the same form. The
+table keeps each finding, its fix, the test or run that covers it, and that
+run's result now.
 
 Severity: B blocks a locked row as planned; L likely misses a row; M margin.
-"Schematic, tt" means the transistor circuit without layout at the typical
-corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
-"signoff sim B" the sign-off command's single-bench run of bench B.
+Runs: "signoff run" is ``signoff run signoff/kudmon.toml`` (the reference core
+from its extracted layout, the other blocks schematic); "signoff sim B" one
+bench of it at one corner on the schematic; "block bench B" a deck of
+benches/blocks/ run by tools/blocksim.py on the schematic; "make X" a recorded
+run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +30,13 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Function bench, code 16: shorting R_HYS lowers R_total too, so the
        plan's R_HYS (2.4 % of R_below) gives 32 mV of hysteresis.
      - B
-     - R_HYS = 2.12 % of R_total (26 of 1225 units); the generator computes
+     - R_HYS = 2.11 % of R_total (28 of 1325 units); the generator computes
        the table with (1-k)/(1-k/r).
-     - tests/test_divider_ratios.py (k = 0.0212, r = 0.48: 60 +- 1 mV at
-       VREF = 1.2 V); function.hyst_mv.
-     - pytest passes; hyst_mv 64.0 mV (signoff run, schematic, tt).
+     - tests/test_divider_ratios.py; function.hyst_mv; block bench
+       divider_hys at codes 0, 16, 31.
+     - Met: 61.8..64.1 mV (signoff run). Codes 0/16/31 at ss_cold: 43.8,
+       58.9, 78.2 mV (block bench divider_hys); at VREF = 1.2 V, code 31 by
+       the ratio formula gives 92.6 mV, a trimmed part 79.5 mV.
    * - DR2
      - Start-up at tramp = 10 us: R_G of 22 Mohm without M6 has a
        distributed tau of about 30 us.
@@ -38,131 +44,221 @@ corner; "block bench" a deck of benches/blocks/ run by tools/blocksim.py;
      - Figure 3 with M6: K1 = 3, K2 = 12, M = 2; R_G 2.42 Mohm at minimum
        width.
      - startup.vref_err_pct (10 us, 1 ms); ramp rows.
-     - Not met: the core settles about 17 us into the 10 us ramp at tt
-       (vref_err_pct 98 %, signoff run, schematic, tt). R_G's RC is
-       no longer the limit; the zero-VGS start current of the positive-Vth
-       native is (doc/failures.md, 5). Pending.
+     - R_G's RC is no longer the limit; the start is (see R1). startup not
+       met on the 10 us ramp nor at ss_cold on 1 ms (signoff run). Pending.
    * - DR3
      - Step at ss_cold: a transmission-gate mux is off near the trip.
      - L
-     - Binary tree of native nfet_05v0_nvt pass devices (62, W/L 4/0.9),
-       gates from each TRIM bit and its local inverter.
-     - step.assert_ns; divider alone on the step at ss_cold, codes 0, 16, 31
-       (make dr-runs).
-     - assert_ns 449.9 ns at tt, 657.7 ns at ss_cold (signoff run, step
-       with the trimmed code). Divider alone at ss_cold: TAP within 5 mV of
-       final 11.4, 9.9 and 12.9 ns after the edge for codes 0, 16, 31 (make
-       dr-runs, block bench divider_step, 0.15 pF on TAP). The divider-plus-
-       comparator run at ss_cold is not run yet.
+     - Binary tree of native pass devices, gates from each TRIM bit and its
+       local inverter.
+     - step.assert_ns; block bench divider_step at ss_cold, every code.
+     - TAP within 5 mV of final 20 ns after the edge at every code, the worst
+       code 2 at -4.7 mV (block bench divider_step, ss_cold). assert_ns
+       248..359 ns (signoff run).
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
      - L
-     - Compensated divider: MIM pairs hold taps 0, 16 and 31 (6, 3, 6 pF),
-       15.1 pF in all, corrected by the generator for device strays.
+     - Compensated divider: MIMs to VDD, to the hysteresis complement and to
+       the code bits' complements, every fourth tap held (27.2 pF).
      - step and droop rows.
-     - assert_ns 449.9 ns (limit 500), rst_min_v 2.86 V (limit 2.07) at tt
-       (signoff run, schematic); droop met at all three corners.
+     - Met: assert_ns 248..359 ns, rst_min_v 2.848..2.863 V (signoff run).
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
      - L
-     - Asymmetric deglitch: starved charge (plus a resistor path that tracks
-       VDD) for assertion, 3 ns clear.
+     - Asymmetric deglitch: starved set (plus a resistor path that tracks
+       VDD), clear in 2..4 ns.
      - ramp.release_mv at 10 us; droop.
-     - Not met at tt: release at 3.6 V, 1022 mV late, because the reference
-       starts late (DR2). Release on the 1 ms ramp: 5.8 mV late (tt). Pending.
+     - 126 mV at ss_cold (met there); tt and ff_hot out of reach with the
+       start-up-free core, up to 985 mV (signoff run; R1). Pending.
    * - DR6
      - Comparator headroom at ss -40 C with the pair's VGS magnitude 1.12 V.
      - L
-     - PMOS pair W/L 80/0.8 in its own well, weak inversion; default BAD
-       without bias.
-     - Comparator alone at ss, -40 C, INP = 1.25 V, VDD 2.30..2.60 V (make
-       dr-runs); function at ss_cold.
-     - Comparator alone at ss_cold (make dr-runs, block bench
-       comparator_lowvdd): trip -1.22, -1.34, -1.44, -2.84 mV at 2.60, 2.45,
-       2.40, 2.30 V, so it moves 0.12 mV from 2.60 to 2.45 V; OUT is high with
-       INM = 1.18 V at 2.45 and 2.30 V. function.vfall_v 2.351 V at ss_cold
-       (signoff run).
+     - PMOS pair W/L 80/0.8 in its own well; default BAD without bias.
+     - Block bench comparator_lowvdd at ss_cold.
+     - Trip moves 0.14 mV from 2.45 to 2.60 V at ss_cold (0.21 mV with INP
+       at 1.3 V, 0.08 mV at 1.1 V) (block bench comparator_lowvdd).
    * - DR7
      - A 1 V / 10 ns step starves the mirror's gate line and every leg.
      - L
-     - MIM bootstraps from the gate lines PG (0.2 pF) and PC (50 fF) to VDD;
-       an RC filter on VREF (2.05 Mohm, 1.8 pF).
-     - ref_core alone on the step, VREF and IBC recorded (make dr-runs);
-       step.assert_ns.
-     - Partly (make dr-runs, block bench ref_core_step): the core's VREF
-       sags 344 mV (tt) and 339 mV (ss_cold) for about 1 us, the filtered
-       output 87 and 84 mV; IBC falls to 48 % (tt) and 34 % (ss_cold) of its
-       value. This slows the comparator: BAD 240 ns after the step at tt.
+     - R_C over an n-well on VDD, a 50 fF PC bootstrap, 3.5 pF on VREF, the
+       mirror units stacked on their own cascodes, PG and PC routed over
+       VDD's well (doc/failures.md 28, 34).
+     - Block bench ref_core_step (VREF from the edge to 30 us); step rows.
+     - VREF sags 45, 41, 55 mV (schematic) and 72, 67, 83 mV (extracted
+       core) at tt, ss_cold, ff_hot; the assertion is met (R5).
    * - DR8
      - A lagging or starved reference reads as a good supply.
      - L
      - Comparator and deglitch default to BAD and RST without bias; rst_out's
-       native hold below the logic's range.
-     - ramp.held_ratio (10 us, 1 ms, up and down); the reference held at
-       zero by the bench on a copy of the netlist (make ref-dead).
-     - Reference held at zero: RST_N/VDD at most 0.024 (tt), 0.028 (ss_cold),
-       0.022 (ff_hot) from 1.0 to 3.6 V (make ref-dead). held_ratio 0.058 on
-       the 10 us ramp up (0.103 on the way down) but 1.09 on the 1 ms ramp
-       at tt (signoff run): a live reference
-       without headroom (see K3). Pending.
+       native hold; REF_OK and its hold-off gate the release (R4).
+     - ramp.held_ratio; make ref-dead.
+     - held_ratio under 0.1 in 5 of 6 ramp runs, 1.03 at ss_cold on the 1 ms
+       ramp at VDD = 1.02 V on the way down (signoff run). Pending. make
+       ref-dead not rerun on this design.
    * - DR9
-     - A single 27 C trim leaves a PTAT-shaped error from mirror and R_A/R_B
-       mismatch.
+     - A single 27 C trim leaves a PTAT-shaped error from mismatch.
      - L
-     - K1 = 3; R_A, R_B 1.41 um wide from one unit; the model carries
-       (T - T0)/T0.
-     - vth_fall_mismatch (16 samples); 300-sample ref_core run at -40, 27,
-       105 C.
-     - The 300-sample run is not run yet. vth_fall without mismatch at tt:
-       2.488, 2.496, 2.478 V at -40, 27, 105 C (signoff run, schematic, tt);
-       met at ss_cold and ff_hot too.
+     - Mirror units 4/8 (mismatch halved); R_A, R_B 1.41 um wide from one
+       unit; the model (not built) carries (T - T0)/T0.
+     - vth_fall_mismatch; make ref-mc.
+     - 3 of 96 runs outside, the worst 2.448 V (signoff run). make ref-mc:
+       see R3.
    * - DR10
      - The model reads VREF at the corner's supply; the circuit trips at
        2.5 V.
      - L
      - The model solves V_th = (VREF(V_th) + Vos) / r(c).
      - model.vth_err_mv.
-     - Not built yet: the model and its bench come later. Pending.
+     - Not built: the model comes with the next work. Pending.
    * - K1
-     - Forced-VREF sweep at ss -40 C: a second stable point near
-       VREF = 0.03..0.3 V (the kit's native has a positive Vth).
+     - Forced-VREF sweep at ss -40 C: a second stable point (the kit's native
+       has a positive threshold).
      - B
-     - M_C2: native cascode on M2's drain, 12 units of M_C, gate on VREF.
-     - Forced-VREF sweep at tt, ss_cold, ff_hot (run while designing).
-     - One crossing at each corner after the fix (doc/failures.md, 1).
+     - M_C2, a native cascode on M2's drain; 8 units since R10.
+     - make ref-forced.
+     - See R10.
    * - K2
      - Native card at L = 1.0 um fails its parameter check at ff, 105 C.
      - B
-     - M_C, M_C2 at L = 1.2 um.
-     - function at ff_hot.
-     - vfall_v 2.539 V, hyst_mv 64.2 mV (signoff run, function at ff_hot).
+     - Natives at L = 1.2 um or more, the REF_OK diode included.
+     - Every bench at ff_hot.
+     - Met: every ff_hot run simulates (signoff run).
    * - K3
-     - 1 ms ramp at tt: between VDD 1.0 and about 1.7 V the reference has
-       no headroom while the comparator and deglitch have bias, so TAP >
-       VREF reads as good; the native hold ends at the sum of the PMOS and NMOS thresholds (1.26 V tt).
+     - 1 ms ramp: between 1.0 and about 1.7 V the reference has no headroom
+       while the comparator and deglitch have bias.
      - B
-     - None yet: needs a reference-valid signal (a replica of ref_core's
-       headroom) gating the reset, which changes ref_core's ports and is
-       reviewed before it is built.
+     - REF_OK (R4).
      - ramp.held_ratio at 1 ms.
-     - held_ratio 1.09 at tt (signoff run, 1 ms ramp). Pending.
+     - Met at tt and ff_hot; 1.03 at ss_cold at 1.02 V on the way down
+       (signoff run). Pending.
    * - C1
-     - TRIM pins read 0 before the trim source loads; code 0 at an end of the
-       range can hold the chip in reset at 2.7 V or release it at 2.29 V.
+     - TRIM pins read 0 before the trim source loads.
      - B
-     - Bit 4 is inverted inside the divider: all-zero pins select code 16.
-       From VDD = 1.0 V the trim source must present all zeros or its final
-       code and must load without RST_N released (README, cells/kudmon.spice).
-     - tests/test_trim.py (pins of code 16 are 00000); every bench drives
-       the pins as code XOR 16 (benches/harness.spi).
-     - Fixed; function at tt with all-zero pins gives 2.514 V (signoff run,
-       schematic, tt).
+     - Bit 4 inverted inside the divider: all-zero pins select code 16.
+     - tests/test_trim.py; benches drive pins as code XOR 16.
+     - Fixed; function_tt 2.528 V with all-zero pins (signoff run).
    * - C2
-     - Step and droop at the untrimmed code see another overdrive than the
-       shipped, trimmed part.
+     - Step and droop at the untrimmed code see another overdrive.
      - L
-     - Step and droop run with the code that kudmon.trim returns for the
-       corner's own 27 C reading (benches/trimmed.py).
+     - Step and droop run with the code that kudmon.trim returns.
      - step.assert_ns, droop.rst_min_v.
-     - Fixed; tt: reading 2.513 V, code 15, assert_ns 449.9 ns (signoff run,
-       schematic).
+     - Fixed; code 15 at tt from a 2.528 V reading (signoff sim step).
+   * - R1
+     - Start-up is the kit's positive native threshold, not R_G.
+     - B
+     - Recorded: no start-up circuit; sizes chosen in architecture.md's order
+       (doc/failures.md 5, 28, 42).
+     - startup, ramp rows; block bench ref_core_ramp.
+     - VREF within 1 % 94 us (tt) and 51 us (ff_hot) into the 10 us ramp,
+       not within 400 us at ss_cold; 615 us at ss -40 C on a fast ramp
+       (block bench ref_core_ramp). Out of reach for the 10 us rows. The
+       sweep recorded covers MIM sizes and mirror area at tt, ss_cold and
+       ff_hot (doc/failures.md 28, 42), not every size named in R1.
+   * - R2
+     - The step sag is the loop, and the VREF filter is 8 us.
+     - L
+     - The filter is gone; the cure at the loop (DR7).
+     - Block bench ref_core_step with next-stage loads and the DC check.
+     - VREF within 1 % of DC before the edge (dc_err_pct under 1e-4 %);
+       sag as in DR7.
+   * - R3
+     - Mismatch from the mirror, amplified, outruns the trim range.
+     - B
+     - Trim range -14.2..+15.1 % (cells/divider.py); mirror units 4/8.
+     - vth_fall_mismatch; make ref-mc.
+     - No untrimmable run (was 20 of 96); 3 of 96 outside by up to 2.1 mV
+       (signoff run). sigma(VREF) 4.2 % at 40 samples (make ref-mc on a
+       copy), against the 1.5 % budget; the 300-sample run on the final
+       cell is recorded in the closing note.
+   * - R4
+     - Release needs a reference that has current and headroom.
+     - B
+     - REF_OK: replica legs, a headroom test (a tap of R_OK against a second
+       replica load) and VREF above a threshold; hold-off about 100 us;
+       gates only the release (doc/failures.md 30, 31, 40, 41).
+     - make ref-refok; ramp rows; inrange row.
+     - REF_OK high at 2.45 V at all nine points, rises at 80.7..88.1 % of
+       its settled current (make ref-refok); inrange met, 2.685..2.700 V
+       (signoff run).
+   * - R5
+     - Assertion at ss_cold is the comparator and the deglitch.
+     - B
+     - Native degenerated comparator load, a second stage matched to it,
+       tail 8 x IB; deglitch set budgeted at 2.3 V.
+     - step.assert_ns at every corner.
+     - Met: 248..359 ns, 359 ns at ss_cold (signoff run); comparator 122 ns
+       at 53 mV at ss_cold (block bench comparator_delay).
+   * - R6
+     - The step bench cannot see a reset that releases again.
+     - L
+     - Step held 30 us; no figure if RST_N rises above VDD/10 again.
+     - tests/test_measures.py; step at every corner.
+     - Met at every corner (signoff run). The 16-sample step at ss_cold is
+       not run.
+   * - R7
+     - The power-down window opens on its own threshold crossing.
+     - B
+     - The window opens 50 ns after the assertion.
+     - tests/test_measures.py.
+     - pytest passes (finite-slope edge; a later rise still caught).
+   * - R8
+     - The droop row never exercises the deglitch.
+     - M
+     - The faster comparator now passes droop-length BAD pulses to the
+       deglitch, which filters them.
+     - Block benches deglitch_pulse and deglitch_droop2.
+     - An 80 ns BAD pulse never passes; two droops 1 us apart give RST at
+       most 0.001 x VDD (block benches). The whole-monitor droop run with
+       the deglitch's node saved is not run.
+   * - R9
+     - Open-list reasons that the logs contradict.
+     - M
+     - Reasons say what the log shows; loop.py loads IBC, IBD and REF_OK with
+       the next stages' input devices.
+     - signoff/pending; ref_loop.
+     - ref_loop 0.0046..0.0070 on the extracted core (signoff run
+       signoff/ref_core.toml).
+   * - R10
+     - A mismatch sample gives the core a second stable point.
+     - B
+     - M_C2 at 8 units, not 12 (doc/failures.md 43).
+     - make ref-forced (30 samples, ss -40 C).
+     - Every one of 30 samples crosses once, at least 14.7 nA of push below
+       the operating point (make ref-forced); was 6 of 30 with three.
+   * - V1
+     - Assertion budget without the reference's own sag.
+     - B
+     - VREF within 20 mV of DC from the edge to 30 us: three attempts
+       recorded (doc/failures.md 28, 34).
+     - Block bench ref_core_step.
+     - Not met: 45..55 mV (schematic), 67..83 mV (extracted); the assertion
+       row is met regardless (R5).
+   * - V2
+     - A single absolute REF_OK level cannot follow a PTAT current.
+     - B
+     - REF_OK's level is a ratio of two replica loads plus VREF above a
+       threshold, not a current level.
+     - make ref-refok.
+     - 80.7..88.1 % of the settled current over the nine points: a narrow
+       band, above the plan's example of 20..60 %, because the test is now
+       one of headroom (make ref-refok).
+   * - V3
+     - The trim search depends on its history.
+     - B
+     - Comes with the logic.
+     - The logic bench.
+     - Not built. Pending.
+   * - V4
+     - Matching bought with area stops the 1 ms start at ss -40 C.
+     - L
+     - Recorded: the mirror's area was taken over the 0.8 pF budget because
+       the threshold with mismatch ranks above start-up.
+     - startup at 1 ms; vth_fall_mismatch.
+     - The 1 ms start at ss_cold is missed (99.9 %, signoff run); VREF's
+       spread halved (R3).
+   * - V5
+     - REF_OK would switch off the fast clear after a droop.
+     - M
+     - REF_OK gates only the release; the clear works whatever OK is.
+     - droop2 row; block bench deglitch_ok.
+     - Met: droop2 2.847..2.863 V (signoff run).

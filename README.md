@@ -10,14 +10,16 @@ bandgap: the threshold-compensated reference of "A low-power native NMOS-based
 bandgap reference operating from -55 C to 125 C with Li-Ion battery
 compatibility" (Caselli et al., Int. J. Circuit Theory and Applications 49(5),
 2021), Section 2.4 and Figure 3, with its area option M6. It has no start-up
-circuit.
+circuit. The reference core is drawn (layout/ref_core.py) and simulated from
+its extracted layout.
 
 ```
           +------------+  VREF (~1.2 V)   +------------+  BAD   +----------+  RST  +---------+
 VDD ----->|  ref_core  |----------------->| comparator |------->| deglitch |------>| rst_out |--> RST_N
           | native-NMOS|  IBC (bias)      | PMOS input |   |    | slow set,|       | OD NMOS |
           |  bandgap   |----------------->| two-stage  |   |    | fast     |       | native  |
-          |            |  IBD (bias) --------------------------->| clear    |       | hold    |
+          |  (drawn)   |  IBD (bias) --------------------------->| clear,   |       | hold    |
+          |            |  REF_OK ---------------------------------->| hold-off |       |         |
           +------------+                  +------------+   |    +----------+       +---------+
                           TAP (~1.2 V at trip)   ^         | HYS (= BAD)
           +------------+-------------------------+         |
@@ -27,64 +29,100 @@ TRIM4..0->| hi-po taps,|
           +------------+
 ```
 
-Ports: `kudmon VDD VSS RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0`. The pins carry
-the trim code 0..31 with bit 4 inverted, so all-zero pins select the nominal
-code 16 (2.50 V at VREF = 1.2 V). From VDD = 1.0 V the trim source must
-present all zeros or its final code, and must load without RST_N released.
+REF_OK is high only when the reference has its current and the headroom it
+needs; after it rises, a hold-off of about 100 us (scaled by the reference's
+own current) must pass before the deglitch may release a set reset. REF_OK
+never asserts reset.
+
+| port | direction | use |
+|---|---|---|
+| VDD | supply | the monitored rail and the only supply |
+| VSS | ground | ground and substrate |
+| RST_N | open drain | active-low reset; bench load 100 kohm to VDD and 1 pF |
+| TRIM4..TRIM0 | input | trim code 0..31 with bit 4 inverted: all-zero pins select the nominal code 16 |
+
+From VDD = 1.0 V the trim source must present all zeros or its final code, and
+must load without RST_N released.
 
 ## Results now
 
-Every figure below is from the schematic (transistor netlists, no layout), at
-the corner named, from `signoff run signoff/kudmon.toml` on this tree (the
-benches of signoff/kudmon.toml; step and droop with the code that the
-production trim returns for the corner's own 27 C reading). Rows not met are
-listed, with their reasons, in signoff/pending, which `make test` prints.
+From `signoff run signoff/kudmon.toml` on this tree: the reference core is its
+extracted layout, the other blocks are schematic; step and droop run with the
+code that the production trim returns for the corner's own 27 C reading. The
+corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and
+ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are listed, with their
+reasons, in signoff/pending, which `make test` prints.
 
-| row (limit) | schematic, tt | other corners (schematic) | state |
-|---|---|---|---|
-| function_tt: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.514 V | ss_cold 2.351 V, ff_hot 2.539 V | met |
-| hysteresis (35..85 mV) | 64.0 mV | ss_cold 53.5 mV, ff_hot 64.2 mV | met |
-| vth_fall: after trim, -40/27/105 C (2.45..2.55 V) | 2.488 / 2.496 / 2.478 V | within 2.45..2.55 V | met |
-| vth_fall_mismatch: 16 samples (2.45..2.55 V) | 20 of 96 runs untrimmable | | pending |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 449.9 ns | ss_cold 657.7 ns, ff_hot 321.2 ns | pending |
-| assert_delay_fast (stretch, 200 ns) | 449.9 ns | | missed |
-| droop_no_reset: RST_N min (2.07 V) | 2.863 V | met | met |
-| ramp_held: RST_N/VDD from 1.0 V (0.1) | 0.103 (10 us), 1.09 (1 ms) | | pending |
-| ramp_release_10us (-25..180 mV) | 852 mV | ss_cold 293, ff_hot -294 mV | pending |
-| ramp_release_1ms (-25..25 mV) | 8.0 mV | ff_hot 6.1 mV, ss_cold -387 mV | pending |
-| startup: VREF within 1 % at 2.45 V | 98 % (10 us), 0.32 % (1 ms) | | pending |
-| ref_loop: loop gain (0.5) | 0.0056 | at most 0.0070 | met |
-| idd: supply current at 3.3 V (15 uA) | 8.57 uA | (tt only) | met |
-| model_agreement (5 mV) | not built | | pending |
+| row (limit) | extracted core, over the corners | state |
+|---|---|---|
+| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.510..2.550 V (tt 2.528 V) | met |
+| hysteresis (35..85 mV) | 61.8..64.1 mV | met |
+| vth_fall: after trim, at -40/27/105 C (2.45..2.55 V) | 2.472..2.506 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.448..2.531 V, 3 of 96 outside | pending |
+| assert_delay: 3.3 -> 2.3 V step (500 ns) | 248..359 ns (359 at ss_cold) | met |
+| assert_delay_fast (stretch, 200 ns) | 248..359 ns | missed (stretch) |
+| droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
+| inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
+| droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.847..2.863 V | met |
+| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 5 of 6 runs from 0.026, under 0.1; 1.03 at ss_cold 1 ms, on the way down at 1.02 V | pending |
+| ramp_release_10us (-25..180 mV) | 126 mV at ss_cold, up to 985 mV (ff_hot) | pending |
+| ramp_release_1ms (-25..25 mV) | from 4.6 mV; 126 mV at ss_cold | pending |
+| startup: VREF within 1 % at 2.45 V (1 %) | 1 ms ramp at tt, ff_hot from 0.33 %; the rest up to 99.9 % | pending |
+| ref_loop (0.5) | 0.0046..0.0070 | met |
+| idd: supply current at 3.3 V, tt (15 uA) | 10.6 uA | met |
+| model_agreement, logic and flow rows | not built | pending |
 
-The numbers in the table come from the run recorded in the closing note of
-this landing; a later run of `make test` prints fresh ones.
+signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
+kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
+0.0046..0.0070 on the extracted core, and the planted missing-contact fault
+caught by LVS; area 72,585 um^2 (doc/ref_core_layout.png).
+
+The numbers in these tables come from the runs recorded in the closing note
+of this landing; a later `make test` prints fresh ones. The design review's
+findings, with the runs that cover them, are in doc/design_review.rst; design
+failures in doc/failures.md.
 
 ## Commands
 
     make sim     # the main job: the function bench at tt (falling and rising thresholds)
-    make test    # all of CI: pytest, signoff run on each configuration in signoff/, the open list
+    make test    # all of CI: pytest, the layout, signoff run on each configuration, the open list
 
 `signoff` is a tool that this project needs: the sign-off command installed on
-this kind of machine (with ngspice and the SKY130 kit under $PDK_ROOT). Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the list in signoff/pending.
+this kind of machine (with ngspice, KLayout, Magic, Netgen and the SKY130 kit
+under $PDK_ROOT). Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the list in
+signoff/pending.
 
-Other targets: `make netlists` regenerates the divider and its ratio table
-(cells/divider.py); `make ref-dead` and `make dr-runs` are the design review's
-recorded runs outside CI (doc/design_review.rst).
+Other targets:
+
+| target | what it does |
+|---|---|
+| make layout | build/ref_core.gds from layout/ref_core.py (klayout.db) |
+| make layout-png | doc/ref_core_layout.png from that GDS |
+| make netlists | the divider's netlist and ratio table from cells/divider.py |
+| make ref-forced | current into a forced VREF at ss -40 C, 30 mismatch samples (one crossing each) |
+| make ref-mc | VREF over 300 mismatch samples at -40, 27 and 105 C, and the trim residual |
+| make ref-refok | REF_OK's trip at tt, ss and ff at -40, 27 and 105 C |
+| make ref-dead, dr-runs, crossings | the design review's other recorded runs |
 
 ## Layout of the tree
 
 - cells/: one block a file (ref_core, divider, comparator, deglitch, rst_out)
   and the top level kudmon. All are hand-written but cells/divider.spice, which
   cells/divider.py writes with kudmon/divider_ratios.csv.
+- layout/: ref_core.py draws the reference core from its netlist with
+  klayout.db; render.py draws its picture.
 - benches/: plain ngspice decks on the whole monitor (function, step, droop,
-  ramp, startup, idd, threshold), their measures (measure_*.spi), the shared
-  harness, and the command benches trimmed.py (production trim, then the deck
-  at the run's temperature) and loop.py (ref_core's loop broken at M_C's gate).
-  benches/blocks/: one-block decks for design, run with tools/blocksim.py.
+  droop2, inrange, ramp, startup, idd, threshold), their measures
+  (measure_*.spi), the shared harness, and the command benches trimmed.py
+  (production trim, then the deck at the run's temperature) and loop.py
+  (ref_core's loop broken at M_C's gate). benches/blocks/: one-block decks for
+  design, run with tools/blocksim.py.
 - kudmon/: trim.py (the production trim), spice.py (running the decks).
-- signoff/: the locked limits (a copy), the configuration, the open list.
-- doc/: design_review.rst (findings and their runs), failures.md.
-- tests/: pytest tests; tests/faults/: the planted fault patch.
+- tools/: blocksim.py (one block deck at a corner), refruns.py (the reference's
+  mismatch runs), ref_dead.py (the reference held at zero).
+- signoff/: the locked limits (copies), the configurations, the open list.
+- doc/: design_review.rst (findings and their runs), failures.md, the layout
+  picture.
+- tests/: pytest tests; tests/cases/: inputs that the project writes;
+  tests/faults/: the planted fault patches.

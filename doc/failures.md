@@ -309,3 +309,17 @@ command's single-bench run on the schematic.
     with needs the thick-oxide marker. (c) PG kept 14..17 fF to VSS over the
     well: the fringe reaches the substrate past the well's edge; PG and PC
     on the first tracks and the well over their stubs gave 2.1 fF.
+
+## Open
+
+48. **RST_N let go at VDD = 1.0 V on the way down at ss -40 C (1 ms ramp;
+    open).** signoff run, ramp at ss_cold, 1 ms: held_ratio 1.03 at VDD =
+    1.02 V. Read from the run with the inner nodes saved (ramp deck of
+    signoff sim at ss_cold, tramp = 1 ms, 1 us steps): at 2.4703 ms (VDD
+    1.007 V) the deglitch's latch flips RST from 1.04 V to 0, and in the same
+    step rst_out's release-gate node INB jumps to 1.41 V, above VDD, with
+    both of its drivers off; the release device then pulls the native's gate
+    to VSS and RST_N follows VDD. Not yet known whether INB's jump is the
+    circuit (a floating node charged through a junction or a gate) or the
+    integration with 1 us steps on a floating node; the first landing read
+    1.019 at the same point. Not mended.
