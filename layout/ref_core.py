@@ -191,6 +191,21 @@ def snap(v):
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
+def mos_wells(c, pch, model, top, xd2, yd2):
+    """Tap strip, implants, thick-oxide marker and well of a MOS cell."""
+    tap_strip(c, pch, 0, c.width)
+    c.box("psdm" if pch else "nsdm", 0, TAP[1] + 0.25, c.width, yd2 + 0.125)
+    c.box("hvi", 0, 0, c.width, top)
+    c.pch = pch
+    if pch:
+        c.box("nwell", 0, 0, c.width, top)
+    else:
+        c.box("hvntm", MX - 0.185, Y0 - 0.185, xd2 + 0.185, yd2 + 0.185)
+    if "nvt" in model:
+        c.box("lvtn", 0, Y0 - 0.18, c.width, yd2 + 0.18)
+    return c
+
+
 def mos_cell(layout, name, model, nf, fw, length, nets):
     """nf fingers of fw x length; nets: (d, g, s); pins leave at the top."""
     d, g, s = nets
@@ -226,17 +241,7 @@ def mos_cell(layout, name, model, nf, fw, length, nets):
         c.cuts("mcon", x - CUT / 2, l1 + 0.02, x + CUT / 2, l2 - 0.02, CUT, 0.19)
         c.box("met1", x - STRIP / 2, l1 - 0.05, x + STRIP / 2, top)
         c.pins.append((x, s if i % 2 == 0 else d, "N"))
-    tap_strip(c, pch, 0, c.width)
-    c.box("psdm" if pch else "nsdm", 0, TAP[1] + 0.25, c.width, yd2 + 0.125)
-    c.box("hvi", 0, 0, c.width, top)
-    c.pch = pch
-    if pch:
-        c.box("nwell", 0, 0, c.width, top)
-    else:
-        c.box("hvntm", MX - 0.185, Y0 - 0.185, xd2 + 0.185, yd2 + 0.185)
-    if "nvt" in model:
-        c.box("lvtn", 0, Y0 - 0.18, c.width, yd2 + 0.18)
-    return c
+    return mos_wells(c, pch, model, top, xd2, yd2)
 
 
 def stack_cell(layout, name, model, fw, gates, nets, tie=None):
@@ -281,15 +286,7 @@ def stack_cell(layout, name, model, fw, gates, nets, tie=None):
         c.box("met1", x - STRIP / 2, l1 - 0.05, x + STRIP / 2, top)
         c.pins.append((x, net, "N"))
     c.pins.sort()
-    tap_strip(c, pch, 0, c.width)
-    c.box("psdm" if pch else "nsdm", 0, TAP[1] + 0.25, c.width, yd2 + 0.125)
-    c.box("hvi", 0, 0, c.width, top)
-    c.pch = pch
-    if pch:
-        c.box("nwell", 0, 0, c.width, top)
-    else:
-        c.box("hvntm", MX - 0.185, Y0 - 0.185, xd2 + 0.185, yd2 + 0.185)
-    return c
+    return mos_wells(c, pch, model, top, xd2, yd2)
 
 
 def tap_strip(c, pch, x1, x2):
