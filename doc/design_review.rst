@@ -93,8 +93,9 @@ run outside CI.
        native hold; REF_OK and its hold-off gate the release (R4).
      - ramp.held_ratio; make ref-dead.
      - held_ratio under 0.1 in 5 of 6 ramp runs, 1.03 at ss_cold on the 1 ms
-       ramp at VDD = 1.02 V on the way down (signoff run). Pending. make
-       ref-dead not rerun on this design.
+       ramp at VDD = 1.02 V on the way down (signoff run). Pending. With
+       the reference held at zero, RST_N/VDD at most 0.024, 0.027, 0.022 at
+       tt, ss_cold, ff_hot from 1.0 to 3.6 V (make ref-dead).
    * - DR9
      - A single 27 C trim leaves a PTAT-shaped error from mismatch.
      - L
@@ -207,9 +208,12 @@ run outside CI.
      - The faster comparator now passes droop-length BAD pulses to the
        deglitch, which filters them.
      - Block benches deglitch_pulse and deglitch_droop2.
-     - An 80 ns BAD pulse never passes; two droops 1 us apart give RST at
-       most 0.001 x VDD (block benches). The whole-monitor droop run with
-       the deglitch's node saved is not run.
+     - On the 50 ns droop BAD peaks at 2 mV even at ff_hot: the comparator
+       itself rejects it. With the droop's flat part at 150 ns (ff_hot, the
+       droop deck of signoff sim droop with its nodes saved) BAD is high
+       from 108 to 188 ns, the deglitch's timing node peaks at 1.68 V, RST
+       at 1.1 mV, and RST_N stays above 2.49 V. An 80 ns BAD pulse never
+       passes the deglitch alone (block bench deglitch_pulse).
    * - R9
      - Open-list reasons that the logs contradict.
      - M
@@ -262,3 +266,40 @@ run outside CI.
      - REF_OK gates only the release; the clear works whatever OK is.
      - droop2 row; block bench deglitch_ok.
      - Met: droop2 2.847..2.863 V (signoff run).
+
+Crossings
+---------
+
+Each block's shortest bench once at the crossings that the specification's
+ranges allow (``make crossings``, block benches on the schematic): ff at
+105 C and 2.7 V (fast27); ss at -40 C with low passives (lowrc); ff at 105 C
+and 2.7 V with high passives (highrc). No block stops working or misses its
+budget there, so none is kept as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block bench
+     - fast27
+     - lowrc
+     - highrc
+   * - ref_core_op: line change 2.3..3.6 V
+     - 1.46 mV
+     - 1.24 mV
+     - 0.95 mV
+   * - divider_dc: ratio error at code 16
+     - -60 ppm
+     - -27 ppm
+     - -79 ppm
+   * - comparator_trip: trip offset, falling
+     - -0.85 mV
+     - -0.49 mV
+     - -1.06 mV
+   * - deglitch_set: set at 2.3 V, IB full / half
+     - 126 / 139 ns
+     - 130 / 138 ns
+     - 196 / 222 ns
+   * - rst_out_hold: sink at 0.1 V, VDD = 1.0 V (9 uA)
+     - 38.9 uA
+     - 32.2 uA
+     - 38.9 uA
