@@ -102,8 +102,9 @@ run outside CI.
      - Mirror units 4/8 (mismatch halved); R_A, R_B 1.41 um wide from one
        unit; the model (not built) carries (T - T0)/T0.
      - vth_fall_mismatch; make ref-mc.
-     - 3 of 96 runs outside, the worst 2.448 V (signoff run). make ref-mc:
-       see R3.
+     - 3 of 96 runs outside, the worst 2.448 V (signoff run). After a
+       27 C trim, VREF's residual sigma 4.61 mV at -40 C and 4.56 mV at
+       105 C, worst 11.9 and -11.8 mV over 300 samples (make ref-mc).
    * - DR10
      - The model reads VREF at the corner's supply; the circuit trips at
        2.5 V.
@@ -168,9 +169,9 @@ run outside CI.
      - Trim range -14.2..+15.1 % (cells/divider.py); mirror units 4/8.
      - vth_fall_mismatch; make ref-mc.
      - No untrimmable run (was 20 of 96); 3 of 96 outside by up to 2.1 mV
-       (signoff run). sigma(VREF) 4.2 % at 40 samples (make ref-mc on a
-       copy), against the 1.5 % budget; the 300-sample run on the final
-       cell is recorded in the closing note.
+       (signoff run). sigma(VREF)/mean 5.52 % at 27 C over 300 samples,
+       against the 1.5 % budget (was 11.1 %); no sample crosses more than
+       once at -40, 27 or 105 C (was 56 of 300 at -40 C) (make ref-mc).
    * - R4
      - Release needs a reference that has current and headroom.
      - B
@@ -194,8 +195,10 @@ run outside CI.
      - L
      - Step held 30 us; no figure if RST_N rises above VDD/10 again.
      - tests/test_measures.py; step at every corner.
-     - Met at every corner (signoff run). The 16-sample step at ss_cold is
-       not run.
+     - Met at every corner (signoff run). At ss_cold with 16 mismatch
+       samples: assert_ns 328..414 ns, none released again within 30 us;
+       readings 2.215..2.672 V, codes 9..28 (signoff sim step, ss_cold,
+       16 samples).
    * - R7
      - The power-down window opens on its own threshold crossing.
      - B

@@ -279,8 +279,9 @@ command's single-bench run on the schematic.
     halved it (4.2 %), as the architecture's linearisation says. Fix: mirror
     units 4/8 (32 um^2), cascodes 4/1. Cost: the ss -40 C start on a fast
     ramp went from about 400 to 615 us, so the whole-monitor decks now hold
-    1 ms before their events. Still over the 1.5 % budget: see
-    signoff/pending.
+    1 ms before their events. The final cell (with 44 and M_C2 at 8 units)
+    gives 5.52 % over 300 samples (make ref-mc), still over the 1.5 %
+    budget: see signoff/pending.
 43. **A low stable point in mismatch samples (design review R10).** Forced-VREF
     sweep at ss -40 C: 6 of 30 samples crossed three times, with a low state
     at 0.05..0.26 V; 56 of 300 samples at tt -40 C had more than one
