@@ -91,7 +91,10 @@ def main():
     text += ".end\n"
     (run / "run.sp").write_text(text)
     (run / ".spiceinit").write_text(spice.SPICEINIT)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    # decks include the project's files as $ROOT/...
+    env = dict(os.environ, ROOT=str(ROOT))
+    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
+                          env=env)
     (run / "run.log").write_text(proc.stdout + proc.stderr)
     sys.stdout.write(proc.stdout)
     bad = [l for l in (proc.stdout + proc.stderr).splitlines()

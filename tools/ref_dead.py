@@ -11,7 +11,6 @@ vref_max_dead, and exits non-zero when the run fails or RST_N is released.
     python3 tools/ref_dead.py --corner tt
 """
 import argparse
-import os
 import pathlib
 import re
 import subprocess
@@ -58,10 +57,8 @@ def main():
     deck = out / "benches" / "ref_dead.sp"
     deck.write_text(DECK.format(harness=out / "benches" / "harness.spi",
                                measure=ROOT / "benches" / "measure_hold.spi"))
-    # the harness includes its trim pins through $ROOT
-    env = dict(os.environ, ROOT=str(ROOT))
     proc = subprocess.run([sys.executable, str(ROOT / "tools" / "blocksim.py"), str(deck),
-                           "--corner", a.corner], capture_output=True, text=True, env=env)
+                           "--corner", a.corner], capture_output=True, text=True)
     sys.stdout.write(proc.stdout)
     sys.stderr.write(proc.stderr)
     if proc.returncode:
