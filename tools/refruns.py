@@ -138,11 +138,15 @@ def forced_one(folder, corner, cell, deck, seed):
     return result
 
 
+def run_folder(name, a, deck, edit=None):
+    """The run's folder (with --tag), its frozen copy of the cell and the deck's path."""
+    out = BUILD / (name + (f"-{a.tag}" if a.tag else ""))
+    return out, copy_cell(out, edit), BENCHES / deck
+
+
 def run_forced(a):
     corner = blocksim.corners()["ss_cold"]
-    out = BUILD / ("forced" + (f"-{a.tag}" if a.tag else ""))
-    cell = copy_cell(out)
-    deck = BENCHES / "ref_core_forced.sp"
+    out, cell, deck = run_folder("forced", a, "ref_core_forced.sp")
     seeds = list(range(0, a.samples + 1))
     t0 = time.time()
     res = parallel([(s, (lambda s=s: forced_one(out / f"s{s:03d}", corner, cell, deck, s)))
@@ -224,9 +228,7 @@ def sigma(x):
 
 def run_mc(a):
     corner = blocksim.corners()["tt"]
-    out = BUILD / ("mc" + (f"-{a.tag}" if a.tag else ""))
-    cell = copy_cell(out)
-    deck = BENCHES / "ref_core_mc.sp"
+    out, cell, deck = run_folder("mc", a, "ref_core_mc.sp")
     seeds = list(range(0, a.samples + 1))
     t0 = time.time()
     res = parallel([(s, (lambda s=s: mc_one(out / f"s{s:03d}", corner, cell, deck, s)))
@@ -314,9 +316,7 @@ def refok_one(folder, corner, temp, cell, deck):
 
 def run_refok(a):
     table = blocksim.corners()
-    out = BUILD / ("refok" + (f"-{a.tag}" if a.tag else ""))
-    cell = copy_cell(out, steer_copy)
-    deck = BENCHES / "ref_core_refok.sp"
+    out, cell, deck = run_folder("refok", a, "ref_core_refok.sp", steer_copy)
     points = [(p, c, t) for p, c in REFOK_CORNERS for t in TEMPS]
     t0 = time.time()
     res = parallel([((p, t), (lambda c=c, t=t, p=p: refok_one(out / f"{p}_{t}", table[c], t, cell, deck)))
