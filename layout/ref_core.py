@@ -191,6 +191,30 @@ def snap(v):
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
+def gate_head(c, gx, bar1, bar2, top, net):
+    """A gate's contact head above the diffusion, up to its met1 pin."""
+    c.box("licon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
+    c.box("npc", gx - 0.185, bar1, gx + 0.185, bar2)
+    c.box("li", gx - 0.085, bar1, gx + 0.085, bar2)
+    c.box("mcon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
+    c.box("met1", gx - STRIP / 2, bar1 + 0.04, gx + STRIP / 2, top)
+    c.pins.append((gx, net, "N"))
+
+
+def sd_contact(c, x, yd2, top, net):
+    """A source or drain strip's contacts, li and met1 up to its pin."""
+    lc1, lc2 = Y0 + 0.06, yd2 - 0.06
+    if lc2 - lc1 < CUT:
+        lc1, lc2 = (Y0 + yd2 - CUT) / 2, (Y0 + yd2 + CUT) / 2
+    c.cuts("licon", x - CUT / 2, lc1, x + CUT / 2, lc2, CUT, 0.17)
+    ys = centres(lc1, lc2, CUT, 0.17)
+    l1, l2 = ys[0] - CUT / 2 - 0.1, ys[-1] + CUT / 2 + 0.1
+    c.box("li", x - CUT / 2, l1, x + CUT / 2, l2)
+    c.cuts("mcon", x - CUT / 2, l1 + 0.02, x + CUT / 2, l2 - 0.02, CUT, 0.19)
+    c.box("met1", x - STRIP / 2, l1 - 0.05, x + STRIP / 2, top)
+    c.pins.append((x, net, "N"))
+
+
 def mos_wells(c, pch, model, top, xd2, yd2):
     """Tap strip, implants, thick-oxide marker and well of a MOS cell."""
     tap_strip(c, pch, 0, c.width)
@@ -223,24 +247,10 @@ def mos_cell(layout, name, model, nf, fw, length, nets):
         x = MX + SD + i * (length + SD)
         c.box("poly", x, Y0 - 0.23, x + length, bar2)
     c.box("poly", MX + SD, bar1, gx + 0.165, bar2)
-    c.box("licon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
-    c.box("npc", gx - 0.185, bar1, gx + 0.185, bar2 + 0.0)
-    c.box("li", gx - 0.085, bar1, gx + 0.085, bar2)
-    c.box("mcon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
-    c.box("met1", gx - STRIP / 2, bar1 + 0.04, gx + STRIP / 2, top)
-    c.pins.append((gx, g, "N"))
+    gate_head(c, gx, bar1, bar2, top, g)
     for i in range(nf + 1):
         x = MX + SD / 2 + i * (length + SD)
-        lc1, lc2 = Y0 + 0.06, yd2 - 0.06
-        if lc2 - lc1 < CUT:
-            lc1, lc2 = (Y0 + yd2 - CUT) / 2, (Y0 + yd2 + CUT) / 2
-        c.cuts("licon", x - CUT / 2, lc1, x + CUT / 2, lc2, CUT, 0.17)
-        ys = centres(lc1, lc2, CUT, 0.17)
-        l1, l2 = ys[0] - CUT / 2 - 0.1, ys[-1] + CUT / 2 + 0.1
-        c.box("li", x - CUT / 2, l1, x + CUT / 2, l2)
-        c.cuts("mcon", x - CUT / 2, l1 + 0.02, x + CUT / 2, l2 - 0.02, CUT, 0.19)
-        c.box("met1", x - STRIP / 2, l1 - 0.05, x + STRIP / 2, top)
-        c.pins.append((x, s if i % 2 == 0 else d, "N"))
+        sd_contact(c, x, yd2, top, s if i % 2 == 0 else d)
     return mos_wells(c, pch, model, top, xd2, yd2)
 
 
@@ -266,25 +276,13 @@ def stack_cell(layout, name, model, fw, gates, nets, tie=None):
     for x1, x2, net in spans:
         gx = snap((x1 + x2) / 2)
         c.box("poly", x1, Y0 - 0.23, x2, bar2)
-        c.box("licon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
-        c.box("npc", gx - 0.185, bar1, gx + 0.185, bar2)
-        c.box("li", gx - 0.085, bar1, gx + 0.085, bar2)
-        c.box("mcon", gx - 0.085, bar1 + 0.1, gx + 0.085, bar1 + 0.27)
-        c.box("met1", gx - STRIP / 2, bar1 + 0.04, gx + STRIP / 2, top)
-        c.pins.append((gx, net, "N"))
+        gate_head(c, gx, bar1, bar2, top, net)
     # source and drain contacts only
     contacts = [(MX + SD / 2, s), (xd2 - SD / 2, d)]
     if tie:
         contacts += [(x1 - SD / 2, tie) for x1, _, _ in spans[1:]]
     for x, net in contacts:
-        lc1, lc2 = Y0 + 0.06, yd2 - 0.06
-        c.cuts("licon", x - CUT / 2, lc1, x + CUT / 2, lc2, CUT, 0.17)
-        ys = centres(lc1, lc2, CUT, 0.17)
-        l1, l2 = ys[0] - CUT / 2 - 0.1, ys[-1] + CUT / 2 + 0.1
-        c.box("li", x - CUT / 2, l1, x + CUT / 2, l2)
-        c.cuts("mcon", x - CUT / 2, l1 + 0.02, x + CUT / 2, l2 - 0.02, CUT, 0.19)
-        c.box("met1", x - STRIP / 2, l1 - 0.05, x + STRIP / 2, top)
-        c.pins.append((x, net, "N"))
+        sd_contact(c, x, yd2, top, net)
     c.pins.sort()
     return mos_wells(c, pch, model, top, xd2, yd2)
 
