@@ -24,28 +24,17 @@ DECKS = {"trim": ("threshold.sp", ["vth_fall_v"]),
          "droop": ("droop.sp", ["rst_min_v"])}
 
 
-def deck(name, code, temp=None):
-    body = spice.expand_includes((spice.ROOT / "benches" / name).read_text())
-    body = spice.set_params(body, code=code)
-    head = [f"* {name}, code {code}", f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
-    if temp is not None:
-        head.append(f".temp {temp}")
-    lines = body.splitlines()
-    return "\n".join(head + lines[1:]) + "\n"
-
-
 def main(which):
     if which not in DECKS:
         sys.exit(f"trimmed.py: no bench {which!r}; the benches are {', '.join(DECKS)}")
     spice.require_signoff_env("trimmed.py")
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        reading = spice.run(deck("threshold.sp", 16, temp=27), run_dir, "reading",
+        reading = spice.run(spice.signoff_deck("threshold.sp", temp=27, code=16), run_dir, "reading",
                             ["vth_fall_v"])["vth_fall_v"]
         code = trim.trim_code(reading)
         name, wanted = DECKS[which]
-        figures = spice.run(deck(name, code), run_dir, which, wanted)
+        figures = spice.run(spice.signoff_deck(name, code=code), run_dir, which, wanted)
     except (spice.SimulationError, trim.TrimError) as e:
         sys.exit(f"trimmed.py {which}: {e}")
     print(f"reading_v = {reading:.6g}")

@@ -95,6 +95,43 @@ def run(deck, folder, name, wanted, timeout=1800):
     return parse_figures(log, wanted)
 
 
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = pathlib.Path(path)
+    try:
+        lines = [l.split() for l in path.read_text().splitlines() if l.strip()]
+    except OSError as e:
+        raise SimulationError(f"{path.name} cannot be read: {e.strerror or e}") from None
+    if len(lines) < 3:
+        raise SimulationError(f"{path.name}: fewer than two rows of data")
+    head = lines[0]
+    missing = [n for n in names if n not in head]
+    if missing:
+        raise SimulationError(f"{path.name}: no column {', '.join(missing)}")
+    cols = {n: [] for n in names}
+    for i, row in enumerate(lines[1:], 2):
+        if len(row) != len(head):
+            raise SimulationError(f"{path.name}, line {i}: {len(row)} fields, not {len(head)}")
+        for n in names:
+            try:
+                cols[n].append(float(row[head.index(n)]))
+            except ValueError:
+                raise SimulationError(f"{path.name}, line {i}: {n} is not a number") from None
+    return cols
+
+
+def signoff_deck(name, temp=None, **params):
+    """A deck of benches/ behind signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    body = expand_includes((ROOT / "benches" / name).read_text())
+    if params:
+        body = set_params(body, **params)
+    head = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if temp is not None:
+        head.append(f".temp {temp}")
+    return "\n".join(head + body.splitlines()[1:]) + "\n"
+
+
 def require_signoff_env(prog, environ=None):
     """Exit with a message when a command bench runs outside signoff."""
     environ = os.environ if environ is None else environ
