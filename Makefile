@@ -77,3 +77,25 @@ crossings:
 	  $(BLOCKSIM) benches/blocks/$$d.sp --corner ff_hot --vdd 2.7 --res high --cap high --tag highrc $$p > build/cross-$$d-highrc.log; \
 	  echo "== $$d"; grep -E "^[a-z_0-9]+ = " build/cross-$$d-*.log; \
 	done
+
+# The threshold model against the whole monitor at one corner (the CI row
+# model_agreement runs it at every corner), and its records outside CI:
+# false trips at 2.7 V and the trimmed spread (runs/model_records.csv).
+.PHONY: model model-records
+model:
+	$(SIGNOFF) sim signoff/kudmon.toml model --corner tt
+
+model-records:
+	$(PYTHON) tools/model_records.py --samples 40
+
+# The trim search: its Icarus benches, its OpenROAD flow, and a recorded run
+# on the transistor monitor at tt through ngspice's d_cosim.
+.PHONY: logic flow logic-cosim
+logic:
+	$(PYTHON) logic/run_bench.py
+
+flow:
+	$(PYTHON) logic/flow.py
+
+logic-cosim:
+	$(PYTHON) logic/cosim/run_cosim.py

@@ -208,11 +208,15 @@ def mended_density(psd, estimates):
 
     The total still holds each such contributor's negative reading. Taking
     its size as at most the estimate, the estimate goes in twice: once to
-    undo the reading, once as the contributor.
+    undo the reading, once as the contributor. Where the total itself reads
+    nan (went negative), the rest is below the reading's size: 0 stands in.
     """
     psd = list(psd)
+    estimates = [list(e) for e in estimates]
+    if any(math.isnan(s) for s in psd) and not estimates:
+        raise ModelError("noise: the total reads nan and no contributor has an estimate")
+    psd = [0.0 if math.isnan(s) else s for s in psd]
     for est in estimates:
-        est = list(est)
         if len(est) != len(psd):
             raise ModelError(f"noise: an estimate has {len(est)} points, the total {len(psd)}")
         if any(e < 0 or not math.isfinite(e) for e in est):

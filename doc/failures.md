@@ -311,6 +311,39 @@ command's single-bench run on the schematic.
     well: the fringe reaches the substrate past the well's edge; PG and PC
     on the first tracks and the well over their stubs gave 2.1 fF.
 
+49. **The model read VREF at DC and sat 3.5 mV above the circuit (tt).**
+    signoff sim model at tt, first cut: model 2.5291 V, whole monitor
+    2.5256 V. The circuit's VREF at the trip was 1.7 mV below the block's DC
+    sweep at the same supply; at 3.1 V, before the ramp, both read 1.21547 V.
+    On the threshold deck's falling ramp (1.57 mV/us) the reference sits
+    1.5..1.6 mV low. Fix: the model's VREF deck runs the same ramp on the
+    core alone and adds the difference at 2.5 V (dVREF_ramp): 0.29, 0.68,
+    0.09 mV at tt, ss_cold, ff_hot.
+
+50. **The noise record read nan at ss_cold.** .noise of TAP (block bench
+    divider_noise, tools/model_records.py). This kit gives a fully-on device
+    negative thermal noise: the pin inverters' nfet_g5v0d10v5 pull-downs,
+    coupled to TAP through the code MIMs, and at ss -40 C the native mux
+    pass devices too. At ss_cold the negative readings outweigh the rest of
+    the total above about 400 MHz; at tt the pull-down's reading alone took
+    about 4 % off TAP's integrated noise power. Fix: the record flags every
+    contributor that reads nan or negative and puts a stated bound in its
+    place (twice 4kT R_on k^2, or 4kT g_ds |Z|^2 from a probe); a device
+    with no stated bound stops the record.
+
+## Logic
+
+51. **The safe code does not clear BAD near the bottom of the trim range.**
+    Logic bench with the hysteresis model. With every trial after code 0,
+    as planned, parts whose answer is 0..3 (readings from about 2.83 V up,
+    VREF about 13 % high) got code 0: code 0's rising threshold lies 1.78 %
+    (2.2 steps) above its falling one, above the tester's VDD, so a BAD set
+    by a trial stays set and every later trial reads 1. Fix: codes 0..3 are
+    tried first, upward, from BAD = 0, the first BAD = 1 being the answer;
+    only then the successive approximation runs, where code 0 surely clears
+    BAD. Without the low trials the bench counts 323 failed checks; with
+    them, 0.
+
 ## Open
 
 48. **RST_N let go at VDD = 1.0 V on the way down at ss -40 C (1 ms ramp;
