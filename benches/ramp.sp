@@ -14,7 +14,9 @@ brr rr 0 v='v(xdut.rst) - 0.5*v(vdd)'
 vthold thold 0 {t2}
 vtslow tslow 0 {t6}
 vtstop tstop 0 {t7}
-vtmax tmax 0 {min(tramp/200, 1u)}
+* at most 0.1 us a step: with 1 us steps a floating node of rst_out rose
+* above VDD where the deglitch's latch fell at 1.0 V on the 1 ms ramp down
+vtmax tmax 0 {min(tramp/200, 0.1u)}
 .control
 save v(vdd) v(rst_n) v(rh) v(rt) v(rr)
 let tstop = @vtstop[dc]

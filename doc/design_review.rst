@@ -5,7 +5,8 @@ The plan of kudmon's blocks, ports and budgets was reviewed before any design
 work, by hand and without simulation (DR1..DR10). Findings met in simulation
 while building the first cut (K1..K3), the cases of a second reading of the
 plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
-review of the third version of the plan (V1..V5) follow in the same form. The
+review of the third version of the plan (V1..V5) and the findings of the
+model and logic landing (M1..M4) follow in the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
 
@@ -100,7 +101,7 @@ run outside CI.
      - A single 27 C trim leaves a PTAT-shaped error from mismatch.
      - L
      - Mirror units 4/8 (mismatch halved); R_A, R_B 1.41 um wide from one
-       unit; the model (not built) carries (T - T0)/T0.
+       unit; the model carries dV (T - T0)/T0 (kudmon.model.ptat_residual).
      - vth_fall_mismatch; make ref-mc.
      - 3 of 96 runs outside, the worst 2.448 V (signoff run). After a
        27 C trim, VREF's residual sigma 4.61 mV at -40 C and 4.56 mV at
@@ -109,9 +110,14 @@ run outside CI.
      - The model reads VREF at the corner's supply; the circuit trips at
        2.5 V.
      - L
-     - The model solves V_th = (VREF(V_th) + Vos) / r(c).
-     - model.vth_err_mv.
-     - Not built: the model comes with the next work. Pending.
+     - The model solves V_th = (VREF(V_th) + dVREF_ramp + Vos(V_th) - lag)
+       / r(c) as a fixed point (kudmon/model.py), VREF swept through the
+       trip supply on the drawn core.
+     - model.vth_err_mv (row model_agreement); tests/test_model.py, a known
+       line slope (3 mV/V reads 5 mV high at 3.3 V).
+     - Met: 0.29, 0.68, 0.09 mV at tt, ss_cold, ff_hot (signoff sim model,
+       extracted core). Reading VREF at DC alone left 3.5 mV at tt
+       (doc/failures.md 49).
    * - K1
      - Forced-VREF sweep at ss -40 C: a second stable point (the kit's native
        has a positive threshold).
@@ -252,9 +258,16 @@ run outside CI.
    * - V3
      - The trim search depends on its history.
      - B
-     - Comes with the logic.
-     - The logic bench.
-     - Not built. Pending.
+     - Every trial from BAD = 0: code 0 before each approximation trial,
+       and codes 0..3 tried first, upward (code 0 cannot clear a BAD that
+       they set: doc/failures.md 51); VDD half a step below 2.50 V; the
+       bench's model has the hysteresis.
+     - logic.failures: 281 cases, crossings at c + 0.05 and c + 0.95 with
+       -5/0/+5 mV offsets, noise near a step in both orders; the planted
+       unsynchronised-bad fault.
+     - Met: 0 failures, 0 unknown outputs (signoff sim logic); the fault
+       gives 126 failures. On the transistor monitor at tt (make
+       logic-cosim, d_cosim, schematic blocks): code 15, threshold 2.5045 V.
    * - V4
      - Matching bought with area stops the 1 ms start at ss -40 C.
      - L
@@ -269,6 +282,63 @@ run outside CI.
      - REF_OK gates only the release; the clear works whatever OK is.
      - droop2 row; block bench deglitch_ok.
      - Met: droop2 2.847..2.863 V (signoff run).
+
+Review of the model and logic landing (M1 to M4)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 4 24 18 20
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+     - Result now (run)
+   * - M1
+     - R_B one unit segment short (N from 3 to 3.43), as planted: the plan
+       expected VREF's PTAT part 16 % higher and vth_fall missed at 105 C.
+       The core keeps no started state: the current into a forced VREF
+       crosses zero only at 0.24, 0.59 and 0.71 V (tt); VREF sits at 0.23 V
+       after the 1 ms start, REF_OK stays low, RST_N is never released.
+     - M
+     - None: the part fails safe (held in reset) and production trim sees
+       no reading. The model's block decks stop with "not the started
+       state", so the model's threshold cannot be moved by a measured
+       amount (signoff/pending, fault_rb_model).
+     - [[fault]] rb_segment_short, fails function_tt.
+     - Caught: function_tt gives no falling crossing (signoff run, faults).
+   * - M2
+     - The model read VREF at DC: 3.5 mV above the circuit at tt. On the
+       threshold deck's falling ramp (1.57 mV/us) VREF sits 1.5..1.6 mV
+       below its DC value.
+     - L
+     - The model's VREF deck runs the same ramp and adds the difference
+       (doc/failures.md 49).
+     - model.vth_err_mv.
+     - Met: 0.29, 0.68, 0.09 mV (signoff sim model).
+   * - M3
+     - .noise of TAP reads nan at ss_cold: fully-on devices get negative
+       thermal noise in this kit (the pin inverters' pull-downs through the
+       code MIMs; the native mux at ss -40 C).
+     - M
+     - The record bounds each such contributor by 4kT R_on k^2 (or 4kT g_ds
+       abs(Z)^2), counted twice; an unbounded one stops the record
+       (doc/failures.md 50).
+     - make model-records.
+     - Filtered noise 440, 359, 536 uV rms (tt, ss_cold, ff_hot), margin at
+       2.7 V 138..200 sigma: 10^-4128 false trips a year or fewer (model
+       estimate from .noise).
+   * - M4
+     - RST_N released at VDD = 1.02 V on the 1 ms ramp down at ss_cold
+       (held_ratio 1.03, doc/failures.md 48): rst_out's node INB rose above
+       VDD in one 1 us step.
+     - B as measured
+     - An artefact of the deck's 1 us steps: at 0.1 us the same run reads
+       0.028. The ramp deck now steps at most 0.1 us.
+     - ramp_held at ss_cold, 1 ms.
+     - 0.028 (signoff sim ramp, ss_cold, 1 ms, 0.1 us steps).
 
 Crossings
 ---------

@@ -11,7 +11,12 @@ bandgap reference operating from -55 C to 125 C with Li-Ion battery
 compatibility" (Caselli et al., Int. J. Circuit Theory and Applications 49(5),
 2021), Section 2.4 and Figure 3, with its area option M6. It has no start-up
 circuit. The reference core is drawn (layout/ref_core.py) and simulated from
-its extracted layout.
+its extracted layout. A Python model of the threshold's errors and noise
+(kudmon/model.py) takes its parameters from block simulations, and a trim
+search in SystemVerilog (logic/) finds the code on a tester.
+
+Read the datasheet, doc/datasheet.md, for the pins, the operating
+conditions, the results at every corner, the main curves and the trim.
 
 ```
           +------------+  VREF (~1.2 V)   +------------+  BAD   +----------+  RST  +---------+
@@ -64,13 +69,15 @@ reasons, in signoff/pending, which `make test` prints.
 | droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
 | inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
 | droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.847..2.863 V | met |
-| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 5 of 6 runs from 0.026, under 0.1; 1.03 at ss_cold 1 ms, on the way down at 1.02 V | pending |
+| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 1 ms: 0.025..0.028 (signoff sim ramp); 10 us: under 0.1 | met |
 | ramp_release_10us (-25..180 mV) | 126 mV at ss_cold, up to 985 mV (ff_hot) | pending |
 | ramp_release_1ms (-25..25 mV) | from 4.6 mV; 126 mV at ss_cold | pending |
 | startup: VREF within 1 % at 2.45 V (1 %) | 1 ms ramp at tt, ff_hot from 0.33 %; the rest up to 99.9 % | pending |
 | ref_loop (0.5) | 0.0046..0.0070 | met |
 | idd: supply current at 3.3 V, tt (15 uA) | 10.6 uA | met |
-| model_agreement, logic and flow rows | not built | pending |
+| model_agreement: model against transistors, code 16 (5 mV) | 0.09..0.68 mV | met |
+| logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
+| flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
 
 signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
@@ -104,6 +111,11 @@ Other targets:
 | make ref-mc | VREF over 300 mismatch samples at -40, 27 and 105 C, and the trim residual |
 | make ref-refok | REF_OK's trip at tt, ss and ff at -40, 27 and 105 C |
 | make ref-dead, dr-runs, crossings | the design review's other recorded runs |
+| make model | the model against the whole monitor at tt (the row model_agreement) |
+| make model-records | the model's records: false trips at 2.7 V and the trimmed spread at each corner (runs/model_records.csv) |
+| make logic, make flow | the trim search's Icarus benches; its OpenROAD flow (sky130hd) |
+| make logic-cosim | the trim search on the transistor monitor at tt through ngspice's d_cosim |
+| make plots | the datasheet's plots (doc/plots.py) |
 
 ## Layout of the tree
 
@@ -115,14 +127,21 @@ Other targets:
 - benches/: plain ngspice decks on the whole monitor (function, step, droop,
   droop2, inrange, ramp, startup, idd, threshold), their measures
   (measure_*.spi), the shared harness, and the command benches trimmed.py
-  (production trim, then the deck at the run's temperature) and loop.py
-  (ref_core's loop broken at M_C's gate). benches/blocks/: one-block decks for
-  design, run with tools/blocksim.py.
-- kudmon/: trim.py (the production trim), spice.py (running the decks).
+  (production trim, then the deck at the run's temperature), loop.py
+  (ref_core's loop broken at M_C's gate) and model.py (the model's block decks
+  in benches/model/, then the whole monitor). benches/blocks/: one-block decks
+  for design, run with tools/blocksim.py.
+- kudmon/: trim.py (the production trim), model.py (the threshold's error and
+  noise model), spice.py (running the decks).
+- logic/: trim_search.sv, its benches (tb/), its flow script (flow.py) and
+  the mixed-signal run (cosim/); logic/datasheet.md is the block's own sheet.
+- runs/: recorded results of runs too long for CI (model_records.csv).
 - tools/: blocksim.py (one block deck at a corner), refruns.py (the reference's
-  mismatch runs), ref_dead.py (the reference held at zero).
+  mismatch runs), ref_dead.py (the reference held at zero), model_records.py
+  (the model's records).
 - signoff/: the locked limits (copies), the configurations, the open list.
-- doc/: design_review.rst (findings and their runs), failures.md, the layout
-  picture.
+- doc/: datasheet.md with its plots (plots.py draws them, results.py writes
+  its results table from a signoff run), design_review.rst (findings and
+  their runs), failures.md, the layout picture.
 - tests/: pytest tests; tests/cases/: inputs that the project writes;
   tests/faults/: the planted fault patches.

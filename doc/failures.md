@@ -310,7 +310,18 @@ command's single-bench run on the schematic.
     with needs the thick-oxide marker. (c) PG kept 14..17 fF to VSS over the
     well: the fringe reaches the substrate past the well's edge; PG and PC
     on the first tracks and the well over their stubs gave 2.1 fF.
-
+48. **RST_N let go at VDD = 1.0 V on the way down at ss -40 C (1 ms ramp).**
+    signoff run, ramp at ss_cold, 1 ms: held_ratio 1.03 at VDD =
+    1.02 V. Read from the run with the inner nodes saved (ramp deck of
+    signoff sim at ss_cold, tramp = 1 ms, 1 us steps): at 2.4703 ms (VDD
+    1.007 V) the deglitch's latch flips RST from 1.04 V to 0, and in the same
+    step rst_out's release-gate node INB jumps to 1.41 V, above VDD, with
+    both of its drivers off; the release device then pulls the native's gate
+    to VSS and RST_N follows VDD; the first landing read 1.019 at the same
+    point. Cause: the integration with 1 us steps on a floating node. The same run with the
+    deck's steps at most 0.1 us reads 0.0278, at 30 ns 0.0268. Fix: the ramp
+    deck steps at most 0.1 us (10 us ramps keep tramp/200 = 50 ns); 1 ms
+    ramps at tt, ss_cold, ff_hot: 0.027, 0.028, 0.025 (signoff sim ramp).
 49. **The model read VREF at DC and sat 3.5 mV above the circuit (tt).**
     signoff sim model at tt, first cut: model 2.5291 V, whole monitor
     2.5256 V. The circuit's VREF at the trip was 1.7 mV below the block's DC
@@ -319,7 +330,6 @@ command's single-bench run on the schematic.
     1.5..1.6 mV low. Fix: the model's VREF deck runs the same ramp on the
     core alone and adds the difference at 2.5 V (dVREF_ramp): 0.29, 0.68,
     0.09 mV at tt, ss_cold, ff_hot.
-
 50. **The noise record read nan at ss_cold.** .noise of TAP (block bench
     divider_noise, tools/model_records.py). This kit gives a fully-on device
     negative thermal noise: the pin inverters' nfet_g5v0d10v5 pull-downs,
@@ -343,17 +353,3 @@ command's single-bench run on the schematic.
     only then the successive approximation runs, where code 0 surely clears
     BAD. Without the low trials the bench counts 323 failed checks; with
     them, 0.
-
-## Open
-
-48. **RST_N let go at VDD = 1.0 V on the way down at ss -40 C (1 ms ramp;
-    open).** signoff run, ramp at ss_cold, 1 ms: held_ratio 1.03 at VDD =
-    1.02 V. Read from the run with the inner nodes saved (ramp deck of
-    signoff sim at ss_cold, tramp = 1 ms, 1 us steps): at 2.4703 ms (VDD
-    1.007 V) the deglitch's latch flips RST from 1.04 V to 0, and in the same
-    step rst_out's release-gate node INB jumps to 1.41 V, above VDD, with
-    both of its drivers off; the release device then pulls the native's gate
-    to VSS and RST_N follows VDD. Not yet known whether INB's jump is the
-    circuit (a floating node charged through a junction or a gate) or the
-    integration with 1 us steps on a floating node; the first landing read
-    1.019 at the same point. Not mended.
