@@ -3,14 +3,19 @@
 One reading V_read of the falling threshold, taken at 27 C with the nominal
 code 16, gives the effective reference VREF_eff = V_read * r_fall(16) (the
 comparator offset and the reference error folded in).  The trim code is the
-tap c whose threshold VREF_eff / r_fall(c) is nearest the target 2.50 V.  The
-reading is out of range, and refused, when 2.50 V lies more than half a step
-beyond the threshold of code 0 or code 31.
+tap c whose threshold VREF_eff / r_fall(c) is nearest the aim, 2.51 V at
+27 C.  The reading is out of range, and refused, when the aim lies more than
+half a step beyond the threshold of code 0 or code 31.
+
+The aim is 10 mV above the specification's 2.50 V because the threshold
+drifts from 27 C: the reference's curvature takes it 10..28 mV down at 105 C
+and -8..+7 mV at -40 C over the corners (make model-records), so a 27 C
+aim 10 mV high centres the drift.
 
 r_fall(c) comes from kudmon/divider_ratios.csv, which cells/divider.py writes
 with the netlist: 32 codes in equal steps of 0.943 % of r_fall(16), so that
 readings from about 2.13 to 2.89 V (a reference 14.2 % below to 15.1 % above
-nominal) trim to 2.50 V.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
+nominal) trim to the aim.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
 
     python3 -m kudmon.trim 2.531          ->  code = 15 / pins = 11111
 """
@@ -22,6 +27,7 @@ import sys
 
 TABLE = pathlib.Path(__file__).resolve().parent / "divider_ratios.csv"
 TARGET_V = 2.50
+AIM_V = 2.51
 CODE_NOMINAL = 16
 N_CODES = 32
 COLUMNS = ["code", "pins", "r_fall", "r_rise"]
@@ -95,7 +101,7 @@ def thresholds(v_read, r_fall):
     return [vref_eff / r for r in r_fall]
 
 
-def trim_code(v_read, table=TABLE, target=TARGET_V):
+def trim_code(v_read, table=TABLE, target=AIM_V):
     """Trim code for one reading V_read (volts) of the falling threshold at code 16."""
     v_read = reading(v_read)
     r_fall = load_table(table) if isinstance(table, (str, pathlib.Path)) else list(table)

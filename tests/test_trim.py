@@ -27,27 +27,27 @@ def test_known_reading_gives_hand_worked_code():
     # r_fall(15) = 642/1325, r_fall(14) = 648/1325.  V_read = 2.531 V: VREF_eff =
     # 2.531 x 0.48 = 1.21488 V; code 15 gives 1.21488 x 1325/642 = 2.5073 V (7.3 mV off),
     # code 14 gives 2.4841 V (15.9 mV off): code 15, pins 15 XOR 16 = 11111.
-    assert trim.trim_code(2.531) == 15
+    assert trim.trim_code(2.531, target=trim.TARGET_V) == 15
     assert trim.pins(15) == "11111"
 
 
 def test_low_reading_moves_the_other_way():
     # V_read = 2.469 V: VREF_eff = 1.18512 V; code 17 (630/1325) gives 2.4925 V (7.5 mV
     # off), code 18 (624/1325) 2.5165 V (16.5 mV off): code 17, pins 00001.
-    assert trim.trim_code(2.469) == 17
+    assert trim.trim_code(2.469, target=trim.TARGET_V) == 17
     assert trim.pins(17) == "00001"
 
 
 def test_readings_near_both_ends_of_the_range():
     # A high reference: V_read = 2.87 V, VREF_eff = 1.3776 V (14.8 % above 1.2 V);
     # code 0 (732/1325) gives 2.4936 V, code 1 (726/1325) 2.5142 V: code 0.
-    assert trim.trim_code(2.87) == 0
+    assert trim.trim_code(2.87, target=trim.TARGET_V) == 0
     # A low one: V_read = 2.1462 V, VREF_eff = 1.03018 V (14.2 % below); code 31
     # (546/1325) gives 2.5000 V, code 30 (552/1325) 2.4728 V: code 31.
-    assert trim.trim_code(2.1462) == 31
+    assert trim.trim_code(2.1462, target=trim.TARGET_V) == 31
     # The ss_cold offset of the first landing (reading 2.29 V, VREF_eff 1.0992 V):
     # code 25 (582/1325) gives 2.5025 V, code 24 2.4769 V, code 26 2.5285 V.
-    assert trim.trim_code(2.29) == 25
+    assert trim.trim_code(2.29, target=trim.TARGET_V) == 25
 
 
 @pytest.mark.parametrize("v", [2.90, 2.95, 2.12, 2.10])
@@ -55,7 +55,7 @@ def test_readings_just_outside_the_range_are_refused(v):
     # 2.90 V needs r = 0.5568 (above code 0's 0.5525 by more than half a step of
     # 0.00453); 2.12 V needs r = 0.4070 (below code 31's 0.4121 by more than half a step)
     with pytest.raises(trim.TrimError, match="out of the trim range"):
-        trim.trim_code(v)
+        trim.trim_code(v, target=trim.TARGET_V)
 
 
 def test_table_covers_the_reference_from_minus_14_to_plus_15_percent(r_fall):
@@ -69,17 +69,29 @@ def test_table_covers_the_reference_from_minus_14_to_plus_15_percent(r_fall):
     assert max(steps) == pytest.approx(0.943, abs=0.001)
 
 
+def test_default_aim_is_10_mv_above_the_threshold():
+    # reading 2.49 V: code 16 gives 2.49 V, code 17 (630/1325) 2.5137 V
+    assert trim.AIM_V == pytest.approx(2.51)
+    assert trim.trim_code(2.49) == 17
+    assert trim.trim_code(2.49, target=trim.TARGET_V) == 16
+    # reading 2.531 V: code 15 gives 2.5073 V (2.7 mV below the aim), code 16 2.531 V
+    assert trim.trim_code(2.531) == 15
+    # a reading above the aim's range is refused at the other edge too
+    with pytest.raises(trim.TrimError, match="out of the trim range"):
+        trim.trim_code(2.1462 * 2.49 / 2.51)
+
+
 def test_nominal_reading_keeps_code_16():
-    assert trim.trim_code(2.500) == 16
-    assert trim.trim_code("2.5") == 16
+    assert trim.trim_code(2.500, target=trim.TARGET_V) == 16
+    assert trim.trim_code("2.5", target=trim.TARGET_V) == 16
 
 
 @pytest.mark.parametrize("lo,hi", [(14, 15), (16, 17), (3, 4), (27, 28)])
 def test_half_step_boundary_gives_the_two_neighbours(r_fall, lo, hi):
     kk = k(r_fall)
     v_mid = 2 * trim.TARGET_V / (kk[lo] + kk[hi])   # reading that puts 2.5 V half-way
-    assert trim.trim_code(v_mid * (1 + 1e-5)) == lo  # higher reading: higher VREF, larger ratio
-    assert trim.trim_code(v_mid * (1 - 1e-5)) == hi
+    assert trim.trim_code(v_mid * (1 + 1e-5), target=trim.TARGET_V) == lo  # higher reading: higher VREF, larger ratio
+    assert trim.trim_code(v_mid * (1 - 1e-5), target=trim.TARGET_V) == hi
 
 
 def test_code_0_end_clamps_then_refuses(r_fall):
@@ -87,9 +99,9 @@ def test_code_0_end_clamps_then_refuses(r_fall):
     step = kk[1] - kk[0]
     inside = trim.TARGET_V / (kk[0] - 0.4 * step)    # 2.5 V lies 0.4 step below code 0's threshold
     outside = trim.TARGET_V / (kk[0] - 0.6 * step)   # 0.6 step below
-    assert trim.trim_code(inside) == 0
+    assert trim.trim_code(inside, target=trim.TARGET_V) == 0
     with pytest.raises(trim.TrimError, match="out of the trim range"):
-        trim.trim_code(outside)
+        trim.trim_code(outside, target=trim.TARGET_V)
 
 
 def test_code_31_end_clamps_then_refuses(r_fall):
@@ -97,9 +109,9 @@ def test_code_31_end_clamps_then_refuses(r_fall):
     step = kk[31] - kk[30]
     inside = trim.TARGET_V / (kk[31] + 0.4 * step)
     outside = trim.TARGET_V / (kk[31] + 0.6 * step)
-    assert trim.trim_code(inside) == 31
+    assert trim.trim_code(inside, target=trim.TARGET_V) == 31
     with pytest.raises(trim.TrimError, match="out of the trim range"):
-        trim.trim_code(outside)
+        trim.trim_code(outside, target=trim.TARGET_V)
 
 
 @pytest.mark.parametrize("v", [1.25, 2.0, 3.0, 5.0])
@@ -160,7 +172,7 @@ def test_command_line_prints_code_and_pins():
     assert p.stdout.splitlines() == ["code = 15", "pins = 11111"]
 
 
-@pytest.mark.parametrize("args", [("abc",), ("2.9",), ("0",), ()])
+@pytest.mark.parametrize("args", [("abc",), ("2.95",), ("0",), ()])
 def test_command_line_fails_nonzero(args):
     p = run_cli(*args)
     assert p.returncode != 0

@@ -53,8 +53,8 @@ def main():
     ap.add_argument("--corner", default="tt")
     a = ap.parse_args()
     r_fall = trim.load_table()
-    # tester's VDD: halfway between codes 15 and 16 when code 16 sits on 2.50 V
-    vtest = (trim.TARGET_V + trim.TARGET_V * r_fall[16] / r_fall[15]) / 2
+    # tester's VDD: halfway between codes 15 and 16 when code 16 sits on the aim
+    vtest = (trim.AIM_V + trim.AIM_V * r_fall[16] / r_fall[15]) / 2
     run_dir = ROOT / "build" / "blocks" / DECK.stem / a.corner
     run_dir.mkdir(parents=True, exist_ok=True)
     try:

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from kudmon import model, trim  # noqa: E402
 
 OUT = pathlib.Path(__file__).resolve().parent / "cases.txt"
-TARGET_V = trim.TARGET_V
+TARGET_V = trim.AIM_V
 OFFSETS_V = (-0.005, 0.0, 0.005)
 SETTLE_SHORT, SETTLE_LONG = 24, 200
 CROSSING, MIDPOINT, NOISE, END = 0, 1, 2, 3
@@ -17,7 +17,7 @@ NOISE_NONE, NOISE_1_THEN_0, NOISE_0_THEN_1 = 0, 1, 2
 
 
 def vsum_for_crossing(x, r_fall):
-    """VREF + Vos that puts 2.50 V at code position x, thresholds linear between codes."""
+    """VREF + Vos that puts the aim at code position x, thresholds linear between codes."""
     c = min(max(int(x // 1), 0), len(r_fall) - 2)
     f = x - c
     return TARGET_V / ((1 - f) / r_fall[c] + f / r_fall[c + 1])
@@ -40,7 +40,7 @@ def main(argv=None):
     out = pathlib.Path(ap.parse_args(argv).out)
     r_fall, r_rise = model.divider_ratios()
     n = len(r_fall)
-    # tester's VDD: halfway between codes 15 and 16 when code 16 sits on 2.50 V
+    # tester's VDD: halfway between codes 15 and 16 when code 16 sits on the aim
     vdd = (TARGET_V + TARGET_V * r_fall[16] / r_fall[15]) / 2
     cases = []
 

@@ -341,6 +341,20 @@ command's single-bench run on the schematic.
     place (twice 4kT R_on k^2, or 4kT g_ds |Z|^2 from a probe); a device
     with no stated bound stops the record.
 
+52. **Threshold after trim with mismatch: 3 of 96 runs below 2.45 V
+    (attempt 4, the trim's aim).** signoff run, vth_fall_mismatch: the low
+    misses lay at 105 C, where the reference's curvature alone takes the
+    threshold 10..28 mV below its 27 C value, while at -40 C it moves only
+    -8..+7 mV. Fix: the production trim aims at 2.51 V, centring that
+    drift: 1 of 96 outside, 2.4487..2.5398 V (signoff sim trim, every
+    corner, 16 samples). The one left (ss, 105 C, reading 2.214 V) is out of
+    reach of a 5-bit trim: its mismatch residual is PTAT-shaped, 82 mV from
+    -40 to 105 C, so its 27 C threshold must lie within 2.491..2.509 V to
+    keep both ends inside 2.45..2.55 V, an 18 mV window, narrower than the
+    23.6 mV code step. Samples with low readings (VREF 8..12 % low) have the
+    widest span; a finer step would need a sixth trim bit, a smaller spread
+    a larger mirror, which stops the 1 ms start at ss -40 C (42, V4).
+
 ## Logic
 
 51. **The safe code does not clear BAD near the bottom of the trim range.**

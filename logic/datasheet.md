@@ -1,10 +1,11 @@
 # Trim search
 
 trim_search finds kudmon's 5-bit trim code on the tester: you hold VDD half
-a code step below 2.50 V, and it searches for the smallest code whose falling
-threshold lies above VDD, which is the code whose threshold is nearest
-2.50 V. It reads the comparator's decision BAD and drives the TRIM pins. It
-is synthesisable SystemVerilog (logic/trim_search.sv) for sky130hd.
+a code step below the trim's aim (2.51 V at 27 C, kudmon/trim.py), and it
+searches for the smallest code whose falling threshold lies above VDD, which
+is the code whose threshold is nearest the aim. It reads the comparator's
+decision BAD and drives the TRIM pins. It is synthesisable SystemVerilog
+(logic/trim_search.sv) for sky130hd.
 
 ## Ports
 
@@ -26,8 +27,8 @@ In reset the code is 16 (pins 00000) and done is low.
 1. Release rst_n and set settle so that settle clock periods cover the
    divider's and the comparator's response to a code change.
 2. Raise start. The block applies code 0, the lowest threshold.
-3. While start is high, bring VDD to the test level, 2.4883 V (half the
-   code-16 step below 2.50 V), from above the rising threshold (3.1 V serves).
+3. While start is high, bring VDD to the test level, 2.4983 V (half the
+   code-16 step below the aim), from above the rising threshold (3.1 V serves).
    This leaves BAD at 0 whatever the part.
 4. Drop start. The search runs; wait for done.
 5. Read code (or leave pins on TRIM4..TRIM0): that is the trim code.
@@ -60,7 +61,7 @@ threshold lies above VDD the answer is 0; if none does, 31.
 | area | die / standard cells | 8,212 um^2 / 3,287 um^2 |
 | on the transistor monitor, tt | logic/cosim/run_cosim.py: Icarus in ngspice (d_cosim), schematic blocks | code 15, falling threshold 2.5045 V (+0.18 %); trim.py from the code-16 reading 2.5273 V: 15 |
 
-The bench's cases put 2.50 V at code c + 0.05 and c + 0.95 for every code
+The bench's cases put the aim at code c + 0.05 and c + 0.95 for every code
 (with VREF + Vos offsets of -5, 0 and +5 mV) and must match trim.py exactly;
 at trim.py's own midpoints c + 0.5, and where VDD sits on a code's threshold
 with BAD toggling around the sample (both orders), one code either way is
