@@ -99,3 +99,9 @@ flow:
 
 logic-cosim:
 	$(PYTHON) logic/cosim/run_cosim.py
+
+# Datasheet plots outside CI: doc/vth_trim.png, trim_codes.png, ramps.png and
+# step_droop.png from fresh runs under build/plots (about 15 minutes at -j 2).
+.PHONY: plots
+plots: layout
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,46 @@
+"""Tests of the datasheet's results table."""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import results  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_values_by_row_and_corner():
+    values, units = results.read_values(CASES / "values_small.csv")
+    assert values["vth_fall"]["tt"] == [2.50137, 2.48243]
+    assert values["vth_fall"]["ss_cold"] == [2.49]
+    assert values["model_agreement"] == {"ff_hot": [0.0887]}
+    assert units["model_agreement"] == "mV"
+
+
+def test_span_in_both_orders():
+    assert results.span([2.50137, 2.48243]) == "2.482..2.501"
+    assert results.span([2.48243, 2.50137]) == "2.482..2.501"
+    assert results.span([0.0887]) == "0.0887"
+
+
+def test_limit_text():
+    assert results.limit_text({"min": 2.45, "max": 2.55, "unit": "V"}) == "2.45..2.55 V"
+    assert results.limit_text({"max": 5, "unit": "mV"}) == "<= 5 mV"
+    assert results.limit_text({"min": 0, "unit": "ns"}) == ">= 0 ns"
+
+
+def test_missing_and_garbled(tmp_path):
+    with pytest.raises(results.ResultsError, match="cannot be read"):
+        results.read_values(tmp_path / "none.csv")
+    bad = tmp_path / "values.csv"
+    bad.write_text("row,where,value,unit,netlist\nvth_fall,tt,abc,V,schematic\n")
+    with pytest.raises(results.ResultsError, match="not a number"):
+        results.read_values(bad)
+    bad.write_text("row,where,value,unit,netlist\nvth_fall,nowhere,2.5,V,schematic\n")
+    with pytest.raises(results.ResultsError, match="no corner"):
+        results.read_values(bad)
+    bad.write_text("name,value\n")
+    with pytest.raises(results.ResultsError, match="header"):
+        results.read_values(bad)

@@ -62,8 +62,8 @@ reasons, in signoff/pending, which `make test` prints.
 |---|---|---|
 | function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.510..2.550 V (tt 2.528 V) | met |
 | hysteresis (35..85 mV) | 61.8..64.1 mV | met |
-| vth_fall: after trim, at -40/27/105 C (2.45..2.55 V) | 2.472..2.506 V | met |
-| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.448..2.531 V, 3 of 96 outside | pending |
+| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.472..2.512 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.449..2.540 V, 1 of 96 outside | out of reach (signoff/pending) |
 | assert_delay: 3.3 -> 2.3 V step (500 ns) | 248..359 ns (359 at ss_cold) | met |
 | assert_delay_fast (stretch, 200 ns) | 248..359 ns | missed (stretch) |
 | droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |

@@ -1,0 +1,170 @@
+# kudmon datasheet
+
+kudmon is a trimmed power-on-reset and brown-out monitor for a 3.3 V rail, on
+SKY130 5 V devices. It holds its open-drain output RST_N low from VDD = 1.0 V
+up, releases it when VDD rises through the rising threshold, and pulls it low
+within 500 ns of VDD falling through 2.50 V (+-2 % after a one-point trim at
+27 C). A 50 ns droop to 2.3 V does not reset it. Its reference is a
+start-up-free native-NMOS bandgap with no start-up circuit.
+
+## Pins
+
+| pin | type | use |
+|---|---|---|
+| VDD | supply | the monitored rail and the only supply |
+| VSS | ground | ground and substrate |
+| RST_N | open drain, active low | pull it up to VDD (100 kohm and 1 pF in the benches) |
+| TRIM4..TRIM0 | static CMOS inputs, VDD domain | the trim code with bit 4 inverted: pins = code XOR 10000b |
+
+All-zero pins select the nominal code 16. From VDD = 1.0 V your trim source
+(OTP or fuses) must present all zeros or its final code, and it must load
+without RST_N released: kudmon holds RST_N low until the threshold, so a
+source that waits for the reset to end never loads. Drive the pins through
+no more than 10 kohm.
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| VDD, operating | 2.7 to 3.6 V |
+| VDD, reset held valid | from 1.0 V |
+| temperature | -40 to 105 C |
+| RST_N pull-up | 100 kohm to VDD (the load of every bench) |
+
+## Results
+
+Corners: tt (tt, 3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C),
+ff_hot (ff, 3.6 V, 105 C, low R and C). Rows with a supply of their own
+(droop, step, ramp, inrange, droop2) set it as the row says. The reference
+core is simulated from its extracted layout; the divider, comparator,
+deglitch and output stage from their schematics; model_agreement compares
+the model (kudmon/model.py) with that circuit; the logic and flow rows come
+from Icarus and OpenROAD. Each cell spans the row's runs at that corner
+(temperatures, ramps, mismatch samples).
+
+<!-- results: written by doc/results.py; do not edit by hand -->
+<!-- results: end -->
+
+## Main curves
+
+Each plot is drawn by doc/plots.py (`make plots`) from runs that it makes
+under build/plots: the reference core extracted from its layout, the other
+blocks schematic. The captions under the plots say which run.
+
+![threshold after trim against temperature](vth_trim.png)
+
+The falling threshold after the production trim, at -40, -10, 27, 60 and
+105 C, at each corner, without mismatch (the trim bench through `signoff
+sim`). The spread that mismatch adds is in the results table
+(vth_fall_mismatch) and in the model's records below.
+
+![power-up ramps](ramps.png)
+
+VDD and RST_N on the 0 to 3.6 V ramps in 10 us and 1 ms at tt (the ramp
+bench). RST_N stays low from 1.0 V; on the 1 ms ramp it is released within
+10 mV of the static rising threshold. On the 10 us ramp the release waits
+for the reference to start, about 160 us.
+
+![step and droop](step_droop.png)
+
+The 3.3 to 2.3 V step (tt and ss_cold) and the 50 ns droop to 2.3 V (tt),
+each at the code that the production trim gives for the corner's 27 C
+reading.
+
+![trim codes](trim_codes.png)
+
+The falling threshold of every code for the tt part's 27 C reading, the code
+that the trim picks, and 2.50 V +- 2 %.
+
+### The model's records
+
+kudmon/model.py computes the threshold from block simulations at each
+corner; the row model_agreement holds it within 5 mV of the whole monitor.
+Records too long for CI use it (`make model-records`, runs/model_records.csv;
+model estimates from block runs on the schematic, 40 reference samples, 24
+comparator copies and 16 divider copies with mismatch, noise from .noise at
+2.7 V):
+
+| corner | T | sigma after trim | 3.5 sigma | drift from 27 C | false trips a year (log10) | margin at 2.7 V |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 10.1 mV | 35.4 mV | +0.3 mV | | |
+| tt | 105 C | 10.0 mV | 35.1 mV | -20.0 mV | | |
+| tt | 27 C | | | | -5913 | 72.7 mV, 165 sigma |
+| ss_cold | -40 C | 10.4 mV | 36.5 mV | +6.7 mV | -8718 | 72.0 mV, 200 sigma |
+| ss_cold | 105 C | 10.4 mV | 36.3 mV | -27.7 mV | | |
+| ff_hot | -40 C | 9.8 mV | 34.3 mV | -7.7 mV | | |
+| ff_hot | 105 C | 9.7 mV | 34.1 mV | -10.1 mV | -4128 | 74.0 mV, 138 sigma |
+
+The false-trip rate is an estimate from .noise (ngspice has no periodic
+noise analysis and its devices are silent in transient): the noise at TAP
+and VREF, averaged over the deglitch's shortest filter time (126..205 ns),
+against the margin at 2.7 V with the threshold at 2.55 V, by Rice's rate.
+The high-poly resistors do make noise in .noise: TAP reads 68 nV/rtHz at
+tt, code 16, the 4kT R of the string's 275 kohm and the mux's 15 kohm. No
+nfet_g5v0d10v5 sits fully on in series with TAP at 2.7 V (the hysteresis
+switch is off, the mux is native); the ones that couple to TAP through the
+code MIMs, and at ss -40 C the native mux, read negative, as this kit gives
+fully-on devices, and are replaced by a stated bound (doc/failures.md 50). The sigma after trim is
+mostly the code step's rounding (6.8 mV); the drift column is the nominal
+part's, which the trim's 2.51 V aim centres.
+
+## Production trim
+
+You trim each part once, at 27 C:
+
+1. With the pins at all zeros (code 16), bring VDD down slowly (1.5 mV/us
+   or slower) from 3.1 V and read VDD where RST_N falls: the reading V_read.
+2. Run `python3 -m kudmon.trim V_read`. It prints the code c whose
+   threshold V_read x r(16) / r(c) is nearest the aim, 2.51 V, and the pin
+   levels. A reading outside about 2.14..2.90 V is refused: the part lies
+   outside the trim range.
+3. Program the pins (bit 4 inverted).
+
+The aim lies 10 mV above 2.50 V on purpose. The threshold drifts from 27 C
+with the reference's curvature: 10..28 mV down at 105 C and -8..+7 mV at
+-40 C over the corners (model records, runs/model_records.csv), so a 27 C
+aim 10 mV high centres the drift. What the trim leaves is that drift, the
+mismatch part of it (a PTAT-shaped residual, dV (T - T0)/T0 of the error
+trimmed), and the rounding to a code step (0.94 %, about 24 mV).
+
+## Trim search in logic
+
+If your tester has no fast VDD reading, logic/trim_search.sv finds the same
+code from the comparator's decision BAD: you hold VDD at 2.4983 V, half a
+code step below the aim, and it searches for the smallest code whose
+threshold lies above VDD. Every trial starts from BAD = 0, so that each
+decision is a falling threshold. logic/datasheet.md has its ports, the
+sequence and its results:
+
+| check | run | result |
+|---|---|---|
+| search against kudmon/trim.py, 281 cases | Icarus bench (signoff sim logic) | 0 failures |
+| reset test | Icarus bench (signoff sim logic) | 0 unknown outputs |
+| routed on sky130hd, 20 ns clock, 5 % derate | stock OpenROAD flow (signoff sim flow) | 0 violations; setup slack 10.00 ns, hold slack 0.158 ns (worst of ss 100 C 1.60 V and ff -40 C 1.95 V) |
+| on the transistor monitor, tt | make logic-cosim (d_cosim, schematic blocks) | code 15, threshold 2.5045 V (+0.18 % of 2.50 V) |
+
+## Layout
+
+![ref_core layout](ref_core_layout.png)
+
+The reference core (layout/ref_core.py, klayout.db), 241.6 x 303.0 um
+(72,585 um^2), 221 devices: zero DRC errors in the kit's KLayout deck and in
+Magic, LVS match (signoff run signoff/ref_core.toml).
+
+## Not met
+
+What the specification asks and this version does not meet, from
+signoff/pending, which `make test` prints:
+
+| row | figure | reason |
+|---|---|---|
+| vth_fall_mismatch | 1 of 96 runs outside, 2.4487 V (ss, 105 C) | out of reach of a 5-bit trim: a sample with VREF 11 % low drifts 82 mV from -40 to 105 C, which leaves an 18 mV window for its 27 C threshold, under the 23.6 mV code step (doc/failures.md 52) |
+| ramp_release_10us | up to 985 mV late (ff_hot) | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current, 50..400 us (doc/failures.md 5, 28, 42) |
+| startup | VREF not within 1 % at 2.45 V on the 10 us ramp (every corner) and the 1 ms ramp at ss_cold | the same start: out of reach on the 10 us ramp |
+| ramp_release_1ms | 126 mV late at ss_cold | at ss -40 C the core settles about 0.72 ms into the 1 ms ramp, and the release waits for REF_OK's 100 us hold-off |
+| assert_delay_fast (stretch) | 248..359 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+
+These misses make the release late, never early: on a power-up faster than
+about 1 ms, kudmon keeps RST_N low until its reference has started and
+REF_OK's hold-off has passed, about 160 us after the start of a 10 us ramp
+at tt and up to about 0.7 ms at ss -40 C, whatever VDD has reached by then.
