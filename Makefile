@@ -105,3 +105,8 @@ logic-cosim:
 .PHONY: plots
 plots: layout
 	$(PYTHON) doc/plots.py
+
+# logic/trim_search_layout.png from the flow's picture of the routed block
+.PHONY: logic-png
+logic-png: flow
+	convert build/flow/reports/sky130hd/trim_search/base/final_routing.webp.png -resize 480x480 -colors 64 -strip logic/trim_search_layout.png

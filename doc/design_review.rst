@@ -6,7 +6,7 @@ work, by hand and without simulation (DR1..DR10). Findings met in simulation
 while building the first cut (K1..K3), the cases of a second reading of the
 plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
 review of the third version of the plan (V1..V5) and the findings of the
-model and logic landing (M1..M4) follow in the same form. The
+model and logic landing (M1..M5) follow in the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
 
@@ -93,8 +93,8 @@ run outside CI.
      - Comparator and deglitch default to BAD and RST without bias; rst_out's
        native hold; REF_OK and its hold-off gate the release (R4).
      - ramp.held_ratio; make ref-dead.
-     - held_ratio under 0.1 in 5 of 6 ramp runs, 1.03 at ss_cold on the 1 ms
-       ramp at VDD = 1.02 V on the way down (signoff run). Pending. With
+     - Met: held_ratio 0.025..0.047 in the six ramp runs (signoff run; the
+       1.03 read earlier at ss_cold was the deck's 1 us steps, M4). With
        the reference held at zero, RST_N/VDD at most 0.024, 0.027, 0.022 at
        tt, ss_cold, ff_hot from 1.0 to 3.6 V (make ref-dead).
    * - DR9
@@ -103,9 +103,12 @@ run outside CI.
      - Mirror units 4/8 (mismatch halved); R_A, R_B 1.41 um wide from one
        unit; the model carries dV (T - T0)/T0 (kudmon.model.ptat_residual).
      - vth_fall_mismatch; make ref-mc.
-     - 3 of 96 runs outside, the worst 2.448 V (signoff run). After a
-       27 C trim, VREF's residual sigma 4.61 mV at -40 C and 4.56 mV at
-       105 C, worst 11.9 and -11.8 mV over 300 samples (make ref-mc).
+     - 1 of 96 runs outside, 2.4487 V at ss, 105 C, with the trim's 2.51 V
+       aim (signoff run; M5); out of reach of the 5-bit step
+       (doc/failures.md 52). After a 27 C trim, VREF's residual sigma 4.61
+       mV at -40 C and 4.56 mV at 105 C, worst 11.9 and -11.8 mV over 300
+       samples (make ref-mc); the threshold's sigma after trim 9.7..10.4 mV
+       (make model-records).
    * - DR10
      - The model reads VREF at the corner's supply; the circuit trips at
        2.5 V.
@@ -137,8 +140,8 @@ run outside CI.
      - B
      - REF_OK (R4).
      - ramp.held_ratio at 1 ms.
-     - Met at tt and ff_hot; 1.03 at ss_cold at 1.02 V on the way down
-       (signoff run). Pending.
+     - Met at every corner: 0.025..0.028 on the 1 ms ramp (signoff run;
+       M4).
    * - C1
      - TRIM pins read 0 before the trim source loads.
      - B
@@ -283,7 +286,7 @@ run outside CI.
      - droop2 row; block bench deglitch_ok.
      - Met: droop2 2.847..2.863 V (signoff run).
 
-Review of the model and logic landing (M1 to M4)
+Review of the model and logic landing (M1 to M5)
 ------------------------------------------------
 
 .. list-table::
@@ -308,7 +311,8 @@ Review of the model and logic landing (M1 to M4)
        state", so the model's threshold cannot be moved by a measured
        amount (signoff/pending, fault_rb_model).
      - [[fault]] rb_segment_short, fails function_tt.
-     - Caught: function_tt gives no falling crossing (signoff run, faults).
+     - Caught: function_tt gives no falling crossing (signoff run,
+       faults 3 of 3).
    * - M2
      - The model read VREF at DC: 3.5 mV above the circuit at tt. On the
        threshold deck's falling ramp (1.57 mV/us) VREF sits 1.5..1.6 mV
@@ -317,7 +321,7 @@ Review of the model and logic landing (M1 to M4)
      - The model's VREF deck runs the same ramp and adds the difference
        (doc/failures.md 49).
      - model.vth_err_mv.
-     - Met: 0.29, 0.68, 0.09 mV (signoff sim model).
+     - Met: 0.29, 0.68, 0.09 mV at tt, ss_cold, ff_hot (signoff run).
    * - M3
      - .noise of TAP reads nan at ss_cold: fully-on devices get negative
        thermal noise in this kit (the pin inverters' pull-downs through the
@@ -338,7 +342,20 @@ Review of the model and logic landing (M1 to M4)
      - An artefact of the deck's 1 us steps: at 0.1 us the same run reads
        0.028. The ramp deck now steps at most 0.1 us.
      - ramp_held at ss_cold, 1 ms.
-     - 0.028 (signoff sim ramp, ss_cold, 1 ms, 0.1 us steps).
+     - Met: 0.025..0.047 over the six ramp runs (signoff run).
+   * - M5
+     - vth_fall_mismatch, 105 C: the reference's curvature takes the
+       threshold 10..28 mV below its 27 C value at 105 C but only -8..+7 mV
+       at -40 C, so a trim aimed at 2.50 V puts the low misses at 105 C
+       (3 of 96).
+     - L
+     - The production trim aims at 2.51 V at 27 C (kudmon/trim.py); the
+       trim search's tester level follows (2.4983 V). A change to the plan,
+       which had the trim aim at 2.50 V.
+     - vth_fall_mismatch; tests/test_trim.py; the logic bench against
+       trim.py.
+     - 1 of 96 outside, 2.4487..2.5398 V (signoff run); the one left is
+       out of reach of the 5-bit step (doc/failures.md 52).
 
 Crossings
 ---------

@@ -38,7 +38,7 @@ def read_values(path):
 def span(vals):
     """'a' or 'lo..hi' of a list, four significant digits."""
     lo, hi = min(vals), max(vals)
-    fmt = lambda x: f"{x:.4g}"  # noqa: E731
+    fmt = lambda x: f"{x:.5g}"  # noqa: E731
     return fmt(lo) if fmt(lo) == fmt(hi) else f"{fmt(lo)}..{fmt(hi)}"
 
 
@@ -70,19 +70,39 @@ def states(report):
     return {it["name"]: it["status"] for it in items}
 
 
-def table(config, run_dir, source):
+def within(spec, vals):
+    lo, hi = spec.get("min"), spec.get("max")
+    return all((lo is None or v >= lo) and (hi is None or v <= hi) for v in vals)
+
+
+def pending_keys(path):
+    """Rows named open in signoff/pending (NAME:spec:ROW keys)."""
+    keys = set()
+    for line in pathlib.Path(path).read_text().splitlines():
+        parts = line.split()[0].split(":") if line.strip() and not line.startswith("#") else []
+        if len(parts) == 3 and parts[1] == "spec":
+            keys.add(parts[2])
+    return keys
+
+
+def table(config, run_dir, source, pending=ROOT / "signoff" / "pending"):
     run_dir = pathlib.Path(run_dir)
     values, _ = read_values(run_dir / "spec" / "values.csv")
     state = states(run_dir / "report.json")
+    is_open = pending_keys(pending)
     lines = ["| row | limit | tt | ss_cold | ff_hot | state |",
              "|---|---|---|---|---|---|"]
     for s in specs(config):
         name = s["name"]
         per = values.get(name, {})
         cells = [span(per[c]) if c in per else "" for c in CORNERS]
-        st = state.get(name, "not run")
         if s.get("stretch"):
-            st += " (stretch)"
+            runs = [v for vals in per.values() for v in vals]
+            st = ("met" if within(s, runs) else "missed") + " (stretch)" if runs else "not run"
+        else:
+            st = {"pass": "met", "fail": "missed"}.get(state.get(name), "not run")
+            if st == "missed" and name in is_open:
+                st = "missed, open (signoff/pending)"
         lines.append(f"| {name} | {limit_text(s)} | " + " | ".join(cells) + f" | {st} |")
     lines.append("")
     lines.append(f"Source: {source}.")

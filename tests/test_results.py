@@ -20,8 +20,8 @@ def test_values_by_row_and_corner():
 
 
 def test_span_in_both_orders():
-    assert results.span([2.50137, 2.48243]) == "2.482..2.501"
-    assert results.span([2.48243, 2.50137]) == "2.482..2.501"
+    assert results.span([2.50137, 2.48243]) == "2.4824..2.5014"
+    assert results.span([2.48243, 2.50137]) == "2.4824..2.5014"
     assert results.span([0.0887]) == "0.0887"
 
 
@@ -44,3 +44,17 @@ def test_missing_and_garbled(tmp_path):
     bad.write_text("name,value\n")
     with pytest.raises(results.ResultsError, match="header"):
         results.read_values(bad)
+
+
+def test_within_limits_both_sides():
+    spec = {"min": 2.45, "max": 2.55}
+    assert results.within(spec, [2.46, 2.54])
+    assert not results.within(spec, [2.46, 2.56])
+    assert not results.within(spec, [2.44, 2.54])
+    assert not results.within({"max": 200}, [239, 359])
+
+
+def test_pending_keys(tmp_path):
+    p = tmp_path / "pending"
+    p.write_text("# comment\nkudmon:spec:startup  reason\nfault_x  reason\nkudmon:faults  reason\n")
+    assert results.pending_keys(p) == {"startup"}

@@ -34,6 +34,56 @@ TRIM4..0->| hi-po taps,|
           +------------+
 ```
 
+## Results now
+
+From `signoff run signoff/kudmon.toml` on this tree (27.6 min on 8 cores,
+SIGNOFF OPEN: everything that fails is in signoff/pending): the reference
+core is its extracted layout, the other blocks are schematic; the model row
+compares the model with that circuit; step and droop run with the
+code that the production trim returns for the corner's own 27 C reading. The
+corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and
+ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are listed, with their
+reasons, in signoff/pending, which `make test` prints.
+
+| row (limit) | extracted core, over the corners | state |
+|---|---|---|
+| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.510..2.551 V (tt 2.528 V) | met |
+| hysteresis (35..85 mV) | 61.8..64.1 mV | met |
+| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.472..2.512 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.449..2.540 V, 1 of 96 outside | open: out of reach of the 5-bit step |
+| assert_delay: 3.3 -> 2.3 V step (500 ns) | 239..359 ns (359 at ss_cold) | met |
+| assert_delay_fast (stretch, 200 ns) | 239..359 ns | missed (stretch) |
+| droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
+| inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
+| droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.848..2.863 V | met |
+| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 0.025..0.047 | met |
+| ramp_release_10us (-25..180 mV) | 126 mV at ss_cold, up to 985 mV (ff_hot) | open: out of reach without a start-up circuit |
+| ramp_release_1ms (-25..25 mV) | 6.5 and 6.9 mV; 126.5 mV at ss_cold | open |
+| startup: VREF within 1 % at 2.45 V (1 %) | 1 ms ramp at tt, ff_hot 0.33, 0.36 %; the rest 96.5..99.9 % | open |
+| ref_loop (0.5) | 0.0046..0.0070 | met |
+| idd: supply current at 3.3 V, tt (15 uA) | 10.6 uA | met |
+| model_agreement: model against transistors, code 16 (5 mV) | 0.09..0.68 mV | met |
+| logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
+| flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
+
+The four planted faults are caught: the hysteresis switch driven by the
+inverse of BAD (hysteresis), one unit segment of R_B shorted
+(function_tt: the core keeps no started state), the trim search's decision
+on the unsynchronised bad (logic_bench), and a missing contact in the core's
+layout (LVS, signoff/ref_core.toml).
+
+signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
+kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
+0.0046..0.0070 on the extracted core, and the planted missing-contact fault
+caught by LVS; area 72,585 um^2 (doc/ref_core_layout.png).
+
+The numbers in these tables come from that run (doc/datasheet.md has them
+at each corner); a later `make test` prints fresh ones. The design review's
+findings, with the runs that cover them, are in doc/design_review.rst; design
+failures in doc/failures.md.
+
+## Pins
+
 REF_OK is high only when the reference has its current and the headroom it
 needs; after it rises, a hold-off of about 100 us (scaled by the reference's
 own current) must pass before the deglitch may release a set reset. REF_OK
@@ -48,46 +98,6 @@ never asserts reset.
 
 From VDD = 1.0 V the trim source must present all zeros or its final code, and
 must load without RST_N released.
-
-## Results now
-
-From `signoff run signoff/kudmon.toml` on this tree: the reference core is its
-extracted layout, the other blocks are schematic; step and droop run with the
-code that the production trim returns for the corner's own 27 C reading. The
-corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and
-ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are listed, with their
-reasons, in signoff/pending, which `make test` prints.
-
-| row (limit) | extracted core, over the corners | state |
-|---|---|---|
-| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.510..2.550 V (tt 2.528 V) | met |
-| hysteresis (35..85 mV) | 61.8..64.1 mV | met |
-| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.472..2.512 V | met |
-| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.449..2.540 V, 1 of 96 outside | out of reach (signoff/pending) |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 248..359 ns (359 at ss_cold) | met |
-| assert_delay_fast (stretch, 200 ns) | 248..359 ns | missed (stretch) |
-| droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
-| inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
-| droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.847..2.863 V | met |
-| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 1 ms: 0.025..0.028 (signoff sim ramp); 10 us: under 0.1 | met |
-| ramp_release_10us (-25..180 mV) | 126 mV at ss_cold, up to 985 mV (ff_hot) | pending |
-| ramp_release_1ms (-25..25 mV) | from 4.6 mV; 126 mV at ss_cold | pending |
-| startup: VREF within 1 % at 2.45 V (1 %) | 1 ms ramp at tt, ff_hot from 0.33 %; the rest up to 99.9 % | pending |
-| ref_loop (0.5) | 0.0046..0.0070 | met |
-| idd: supply current at 3.3 V, tt (15 uA) | 10.6 uA | met |
-| model_agreement: model against transistors, code 16 (5 mV) | 0.09..0.68 mV | met |
-| logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
-| flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
-
-signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
-kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
-0.0046..0.0070 on the extracted core, and the planted missing-contact fault
-caught by LVS; area 72,585 um^2 (doc/ref_core_layout.png).
-
-The numbers in these tables come from the runs recorded in the closing note
-of this landing; a later `make test` prints fresh ones. The design review's
-findings, with the runs that cover them, are in doc/design_review.rst; design
-failures in doc/failures.md.
 
 ## Commands
 
@@ -116,6 +126,7 @@ Other targets:
 | make logic, make flow | the trim search's Icarus benches; its OpenROAD flow (sky130hd) |
 | make logic-cosim | the trim search on the transistor monitor at tt through ngspice's d_cosim |
 | make plots | the datasheet's plots (doc/plots.py) |
+| make logic-png | the trim search's layout picture from the flow's report |
 
 ## Layout of the tree
 

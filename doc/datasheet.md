@@ -43,6 +43,32 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 (temperatures, ramps, mismatch samples).
 
 <!-- results: written by doc/results.py; do not edit by hand -->
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| vth_fall | 2.45..2.55 V | 2.4824..2.5014 | 2.4723..2.5062 | 2.502..2.5115 | met |
+| vth_fall_mismatch | 2.45..2.55 V | 2.4727..2.5398 | 2.4487..2.5397 | 2.4734..2.5217 | missed, open (signoff/pending) |
+| function_tt | 2.3..2.7 V | 2.528 |  |  | met |
+| function | 2.3..2.7 V | 2.528 | 2.5099 | 2.5505 | met |
+| hysteresis | 35..85 mV | 63.265 | 61.771 | 64.055 | met |
+| assert_delay | <= 500 ns | 273 | 359 | 239 | met |
+| assert_delay_fast | <= 200 ns | 273 | 359 | 239 | missed (stretch) |
+| droop_no_reset | >= 2.07 V | 2.862 | 2.8633 | 2.8482 | met |
+| ramp_held | <= 0.1 | 0.027407..0.029554 | 0.027839..0.047128 | 0.025463..0.04604 | met |
+| ramp_release_10us | -25..180 mV | 707.91 | 126.47 | 985.25 | missed, open (signoff/pending) |
+| ramp_release_1ms | -25..25 mV | 6.88 | 126.51 | 6.522 | missed, open (signoff/pending) |
+| startup | <= 1.0 % | 0.32823..98.823 | 96.511..99.929 | 0.36249..97.943 | missed, open (signoff/pending) |
+| ref_loop | <= 0.5 | 0.0056113 | 0.0046118 | 0.0070047 | met |
+| idd | <= 15 uA | 10.645 |  |  | met |
+| model_agreement | <= 5 mV | 0.294 | 0.6844 | 0.0887 | met |
+| logic_bench | <= 0 | 0 |  |  | met |
+| logic_reset | <= 0 | 0 |  |  | met |
+| flow_violations | <= 0 | 0 |  |  | met |
+| flow_setup_slack | >= 0 ns | 10.001 |  |  | met |
+| flow_hold_slack | >= 0 ns | 0.1583 |  |  | met |
+| inrange | >= 2.43 V | 2.6991 | 2.7 | 2.6851 | met |
+| droop2 | >= 2.07 V | 2.8624 | 2.8633 | 2.8475 | met |
+
+Source: signoff run signoff/kudmon.toml on commit d64b175 (27.6 min on 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement is the model against that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
 ## Main curves
@@ -162,7 +188,7 @@ signoff/pending, which `make test` prints:
 | ramp_release_10us | up to 985 mV late (ff_hot) | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current, 50..400 us (doc/failures.md 5, 28, 42) |
 | startup | VREF not within 1 % at 2.45 V on the 10 us ramp (every corner) and the 1 ms ramp at ss_cold | the same start: out of reach on the 10 us ramp |
 | ramp_release_1ms | 126 mV late at ss_cold | at ss -40 C the core settles about 0.72 ms into the 1 ms ramp, and the release waits for REF_OK's 100 us hold-off |
-| assert_delay_fast (stretch) | 248..359 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| assert_delay_fast (stretch) | 239..359 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
 
 These misses make the release late, never early: on a power-up faster than
 about 1 ms, kudmon keeps RST_N low until its reference has started and
