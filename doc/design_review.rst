@@ -107,7 +107,7 @@ run outside CI.
        aim (signoff run; M5); out of reach of the 5-bit step
        (doc/failures.md 52). After a 27 C trim, VREF's residual sigma 4.61
        mV at -40 C and 4.56 mV at 105 C, worst 11.9 and -11.8 mV over 300
-       samples (make ref-mc); the threshold's sigma after trim 9.7..10.4 mV
+       samples (make ref-mc); the threshold's sigma after trim 9.8..10.4 mV
        (make model-records).
    * - DR10
      - The model reads VREF at the corner's supply; the circuit trips at
@@ -332,7 +332,7 @@ Review of the model and logic landing (M1 to M5)
        (doc/failures.md 50).
      - make model-records.
      - Filtered noise 440, 359, 536 uV rms (tt, ss_cold, ff_hot), margin at
-       2.7 V 138..200 sigma: 10^-4128 false trips a year or fewer (model
+       2.7 V 137..200 sigma: 10^-4053 false trips a year or fewer (model
        estimate from .noise).
    * - M4
      - RST_N released at VDD = 1.02 V on the 1 ms ramp down at ss_cold

@@ -106,10 +106,10 @@ that the trim picks, and 2.50 V +- 2 %.
 
 kudmon/model.py computes the threshold from block simulations at each
 corner; the row model_agreement holds it within 5 mV of the whole monitor.
-Records too long for CI use it (`make model-records`, runs/model_records.csv;
-model estimates from block runs on the schematic, 40 reference samples, 24
-comparator copies and 16 divider copies with mismatch, noise from .noise at
-2.7 V):
+Records too long for CI use it (`make model-records`, runs/model_records.csv,
+with the trim's 2.51 V aim; model estimates from block runs on the
+schematic, 40 reference samples, 24 comparator copies and 16 divider copies
+with mismatch, noise from .noise at 2.7 V):
 
 | corner | T | sigma after trim | 3.5 sigma | drift from 27 C | false trips a year (log10) | margin at 2.7 V |
 |---|---|---|---|---|---|---|
@@ -118,8 +118,8 @@ comparator copies and 16 divider copies with mismatch, noise from .noise at
 | tt | 27 C | | | | -5913 | 72.7 mV, 165 sigma |
 | ss_cold | -40 C | 10.4 mV | 36.5 mV | +6.7 mV | -8718 | 72.0 mV, 200 sigma |
 | ss_cold | 105 C | 10.4 mV | 36.3 mV | -27.7 mV | | |
-| ff_hot | -40 C | 9.8 mV | 34.3 mV | -7.7 mV | | |
-| ff_hot | 105 C | 9.7 mV | 34.1 mV | -10.1 mV | -4128 | 74.0 mV, 138 sigma |
+| ff_hot | -40 C | 9.9 mV | 34.6 mV | -7.8 mV | | |
+| ff_hot | 105 C | 9.8 mV | 34.4 mV | -10.2 mV | -4053 | 73.4 mV, 137 sigma |
 
 The false-trip rate is an estimate from .noise (ngspice has no periodic
 noise analysis and its devices are silent in transient): the noise at TAP
@@ -130,9 +130,9 @@ tt, code 16, the 4kT R of the string's 275 kohm and the mux's 15 kohm. No
 nfet_g5v0d10v5 sits fully on in series with TAP at 2.7 V (the hysteresis
 switch is off, the mux is native); the ones that couple to TAP through the
 code MIMs, and at ss -40 C the native mux, read negative, as this kit gives
-fully-on devices, and are replaced by a stated bound (doc/failures.md 50). The sigma after trim is
-mostly the code step's rounding (6.8 mV); the drift column is the nominal
-part's, which the trim's 2.51 V aim centres.
+fully-on devices, and are replaced by a stated bound (doc/failures.md 50).
+The sigma after trim is mostly the code step's rounding (6.8 mV); the drift
+column is the nominal part's, which the trim's 2.51 V aim centres.
 
 ## Production trim
 
