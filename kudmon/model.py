@@ -71,17 +71,6 @@ def falling_threshold(vref, r, vos=0.0, lag=0.0, v0=2.5, tol=1e-7, max_iter=200)
     raise ModelError(f"threshold fixed point did not settle in {max_iter} steps (last {v:.6f} V)")
 
 
-def rising_threshold(vref, r_rise, vos=0.0, v0=2.6):
-    """The same fixed point on the hysteresis tap."""
-    return falling_threshold(vref, r_rise, vos, 0.0, v0)
-
-
-# ramp lag
-def ramp_lag(delay_s, slope_v_per_s):
-    """How far TAP moves past the trip in the path's delay."""
-    return delay_s * slope_v_per_s
-
-
 # trim residual
 def ptat_residual(dv_ptat, temp_c, t0_c=T0_C):
     """A PTAT error dV at T0 after a T0 trim: dV (T - T0) / T0, T0 in kelvin."""

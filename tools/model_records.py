@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import statistics
@@ -209,9 +208,6 @@ def trim_step(vth, r_fall, code):
 
 
 # running decks
-STEPPING = refruns.STEPPING
-
-
 def run_deck(folder, corner, temp, vdd, deck, params=(), extra=""):
     """One deck at one corner in its own folder; ngspice's log, checked."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -220,18 +216,7 @@ def run_deck(folder, corner, temp, vdd, deck, params=(), extra=""):
     text += "".join(f".param {p}\n" for p in params) + extra + ".end\n"
     if REREAD:
         return reread(folder, text)
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=3600, env=dict(os.environ, ROOT=str(ROOT)))
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    kept = [l for l in log.splitlines() if not STEPPING.match(l)]
-    bad = [l for l in kept if re.match(r"^\s*(error|fatal)\b", l, re.I)
-           or re.search(r"\bfailed\b|aborted|simulation interrupted|timestep too small", l, re.I)]
-    if proc.returncode != 0 or bad:
-        raise RecordError(f"ngspice failed in {folder}: {(bad or ['exit %d' % proc.returncode])[0].strip()}")
-    return log
+    return refruns.run_text(folder, text, timeout=3600)
 
 
 def reread(folder, text):
@@ -244,13 +229,6 @@ def reread(folder, text):
     if not same:
         raise RecordError(f"--reread: {folder}/run.sp differs from this deck; run again")
     return log
-
-
-def figures(log, wanted, folder):
-    try:
-        return spice.parse_figures(log, wanted)
-    except spice.SimulationError as e:
-        raise RecordError(f"{folder}: {e}") from None
 
 
 COPIES = 24
@@ -276,13 +254,13 @@ def job_comparator(out, corner):
 def job_ref27(out, corner):
     folder = out / "ref_core_op27"
     log = run_deck(folder, corner, 27, VDD_TRIP, BENCHES / "ref_core_noise.sp")
-    return figures(log, ["vref_v"], folder)["vref_v"]
+    return refruns.figures(log, ["vref_v"], folder)["vref_v"]
 
 
 def job_refnoise(out, corner):
     folder = out / "ref_core_noise"
     log = run_deck(folder, corner, corner["temp"], VDD_LOW, BENCHES / "ref_core_noise.sp")
-    f = figures(log, ["vref_v", "gds_xlon", "vref_noise_uv"], folder)
+    f = refruns.figures(log, ["vref_v", "gds_xlon", "vref_noise_uv"], folder)
     if f["vref_v"] < 1.0:
         raise RecordError(f"{folder}: VREF {f['vref_v']} V: the core did not start")
     freqs, dens = read_spectrum(folder / "vref_noise.txt", nan_ok=True)
@@ -307,7 +285,7 @@ def job_tapnoise(out, corner, code):
     log = run_deck(folder, corner, corner["temp"], VDD_LOW, deck, [f"code={code}"])
     inverters = ["xin0", "xin1", "xin2", "xin3", "xin4", "xinb4", "xinh"]
     mux = [f"xm{lv}_{i}" for lv, n in ((0, 32), (1, 16), (2, 8), (3, 4), (4, 2)) for i in range(n)]
-    f = figures(log, ["r_tap", "tap_noise_uv"] + [f"gds_{d}" for d in inverters + mux], folder)
+    f = refruns.figures(log, ["r_tap", "tap_noise_uv"] + [f"gds_{d}" for d in inverters + mux], folder)
     freqs, dens = read_spectrum(folder / "tap_noise.txt", nan_ok=True)
     total, devices = read_contributions(folder / "tap_contrib.txt")
     netlist = DIVIDER.read_text()
@@ -340,13 +318,13 @@ def job_tapnoise(out, corner, code):
 def job_deglitch(out, corner):
     folder = out / "deglitch_set"
     log = run_deck(folder, corner, corner["temp"], VDD_LOW, BENCHES / "deglitch_set.sp")
-    return shortest_filter(figures(log, ["set_f_ns", "set_h_ns"], folder))
+    return shortest_filter(refruns.figures(log, ["set_f_ns", "set_h_ns"], folder))
 
 
 def job_divider_mc(out, corner):
     folder = out / "divider_mc"
     log = run_deck(folder, corner, corner["temp"], VDD_TRIP, BENCHES / "divider_mc.sp", ["code=16"])
-    f = figures(log, [f"r_{k}" for k in range(16)], folder)
+    f = refruns.figures(log, [f"r_{k}" for k in range(16)], folder)
     r = [f[f"r_{k}"] for k in range(16)]
     return sigma(r) / statistics.fmean(r)
 

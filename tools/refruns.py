@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import hashlib
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -62,17 +63,12 @@ def copy_cell(folder, edit=None):
     return path
 
 
-def simulate(folder, corner, temp, vdd, seed, cell, deck):
-    """Run one deck with the copied cell; the log's text."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = f"* {deck.name} at {corner['name']}, {temp} C, {vdd} V, sample {seed}\n"
-    text += header(corner, temp, vdd, seed)
-    text += f".include {cell}\n.include {deck}\n"
-    text += ".end\n"
+def run_text(folder, text, timeout=1800):
+    """Write the deck text as FOLDER/run.sp and run ngspice there; the log, checked."""
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
+                          timeout=timeout, env=dict(os.environ, ROOT=str(ROOT)))
     log = proc.stdout + proc.stderr
     (folder / "run.log").write_text(log)
     # gmin and source stepping that hand over to the next method are no failure
@@ -82,6 +78,16 @@ def simulate(folder, corner, temp, vdd, seed, cell, deck):
     if proc.returncode != 0 or bad:
         raise RunError(f"ngspice failed in {folder}: {(bad or ['exit %d' % proc.returncode])[0].strip()}")
     return log
+
+
+def simulate(folder, corner, temp, vdd, seed, cell, deck):
+    """Run one deck with the copied cell; the log's text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = f"* {deck.name} at {corner['name']}, {temp} C, {vdd} V, sample {seed}\n"
+    text += header(corner, temp, vdd, seed)
+    text += f".include {cell}\n.include {deck}\n"
+    text += ".end\n"
+    return run_text(folder, text)
 
 
 def figures(log, wanted, folder):
