@@ -1,8 +1,4 @@
 * model: comparator offset and detection delay
-* The comparator with the deglitch and the output stage behind it, biased by
-* sinks at the reference's currents; INP at VREF, INM as TAP. DC sweeps give
-* the offset at three supplies; a transient with TAP falling at the
-* threshold deck's rate gives the lag up to RST_N.
 .param vref_in=1.2
 .param ibc_a=0.27u
 .param ibd_a=0.1u
@@ -11,11 +7,12 @@
 .param t_ramp=400u
 .param span=0.04
 vsup vdd 0 dc {vdd_t}
+* INP at VREF, INM as TAP falling at the threshold deck's rate
 vinp inp_s 0 dc {vref_in}
 rinp inp_s inp 10k
 vinm inm_s 0 dc {vref_in} pwl(0 {vref_in + span/2} {t_ramp} {vref_in + span/2} {t_ramp + span/slope} {vref_in - span/2})
 rinm inm_s inm 10k
-* bias sinks
+* bias sinks at the reference's currents
 bic ibc 0 i={ibc_a}
 bid ibd 0 i={ibd_a}
 * REF_OK high
@@ -46,7 +43,7 @@ foreach cv 240 250 260
   let vos_mv = 1000*(trip - vref_in)
   echo "vos_mv_$cv = $&vos_mv"
 end
-* lag on the falling ramp
+* lag up to RST_N on the falling ramp
 alter vsup dc=$&vdd_t
 save v(inm) v(bad) v(rst_n)
 tran 100n $&t_end 0 100n

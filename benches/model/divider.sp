@@ -1,10 +1,9 @@
 * model: divider ratio at one code
-* HYS at VSS for the falling threshold, at VDD for the rising one; trim pins
-* at the supply's levels through 10 kohm.
 .param code=16
 .param vdd_t=2.5
 .include $ROOT/benches/trim_pins.spi
 vsup vdd 0 dc {vdd_t}
+* trim pins through 10 kohm
 bp4 dp4 0 v='{pin4}*v(vdd)'
 bp3 dp3 0 v='{pin3}*v(vdd)'
 bp2 dp2 0 v='{pin2}*v(vdd)'
@@ -15,6 +14,7 @@ rt3 dp3 t3 10k
 rt2 dp2 t2 10k
 rt1 dp1 t1 10k
 rt0 dp0 t0 10k
+* HYS at VSS: falling ratio
 vhys hys_s 0 dc 0
 rhys hys_s hys 10k
 xdiv vdd 0 tap hys t4 t3 t2 t1 t0 divider

@@ -1,13 +1,12 @@
 * model: VREF against supply
-* ref_core on its own, each output loaded by its next stage's input device;
-* the two bias currents read through 0 V sources.
 * DC for the sweep; the threshold deck's supply for the transient
 vsup vdd 0 dc 3.2 pwl(0 0 20u 3.1 1m 3.1 1.7m 2.0)
 xref vdd 0 vref ibc ibd refok ref_core
-* comparator's bias diode
+* next stages' input devices
+* comparator's bias diode, current through vic
 xlc ibcd ibcd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vic ibcd ibc 0
-* deglitch's bias diode
+* deglitch's bias diode, current through vid
 xld ibdd ibdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vid ibdd ibd 0
 * deglitch's OK inverter
