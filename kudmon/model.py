@@ -21,13 +21,9 @@ class ModelError(ValueError):
 def divider_ratios(path=TABLE):
     """r_fall and r_rise of codes 0..31 from the divider's ratio table."""
     try:
-        r_fall = trim.load_table(path)
+        return trim.load_ratios(path)
     except trim.TrimError as e:
         raise ModelError(str(e)) from None
-    rows = [l for l in pathlib.Path(path).read_text().splitlines()
-            if l.strip() and not l.lstrip().startswith("#")][1:]
-    r_rise = [float(row.split(",")[3]) for row in rows]
-    return r_fall, r_rise
 
 
 # a table as a function

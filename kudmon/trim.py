@@ -14,8 +14,8 @@ aim 10 mV high centres the drift.
 
 r_fall(c) comes from kudmon/divider_ratios.csv, which cells/divider.py writes
 with the netlist: 32 codes in equal steps of 0.943 % of r_fall(16), so that
-readings from about 2.13 to 2.89 V (a reference 14.2 % below to 15.1 % above
-nominal) trim to the aim.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
+readings from about 2.14 to 2.90 V (a reference 14.2 % below to 15.1 % above
+nominal at the 2.50 V threshold) trim to the aim.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
 
     python3 -m kudmon.trim 2.531          ->  code = 15 / pins = 11111
 """
@@ -46,6 +46,11 @@ def pins(code):
 
 def load_table(path=TABLE):
     """r_fall of codes 0..31 from the ratio table; TrimError if missing or garbled."""
+    return load_ratios(path)[0]
+
+
+def load_ratios(path=TABLE):
+    """r_fall and r_rise of codes 0..31 from the ratio table; TrimError if missing or garbled."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -58,7 +63,7 @@ def load_table(path=TABLE):
     body = rows[1:]
     if len(body) != N_CODES:
         raise TrimError(f"ratio table {path}: {len(body)} rows, expected {N_CODES}")
-    r_fall = []
+    r_fall, r_rise = [], []
     for i, row in enumerate(body):
         where = f"ratio table {path}, row {i + 1}"
         if len(row) != len(COLUMNS):
@@ -75,9 +80,10 @@ def load_table(path=TABLE):
         if not (0.0 < rr < rf < 1.0):
             raise TrimError(f"{where}: need 0 < r_rise < r_fall < 1, got {rr}, {rf}")
         r_fall.append(rf)
+        r_rise.append(rr)
     if any(b >= a for a, b in zip(r_fall, r_fall[1:])):
         raise TrimError(f"ratio table {path}: r_fall must fall strictly with the code")
-    return r_fall
+    return r_fall, r_rise
 
 
 def reading(value):
