@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model threshold against the whole monitor."""
+import argparse
 import json
 import os
 import pathlib
@@ -11,7 +12,14 @@ from kudmon import model, spice  # noqa: E402
 CODE = 16
 # threshold.sp's falling ramp: 3.1 to 2.0 V in 0.7 ms
 VDD_SLOPE = 1.1 / 0.7e-3
-OFFSET_SUPPLIES = (2.40, 2.50, 2.60)
+# the offset's supplies span the trim range's thresholds (2.14..2.90 V);
+# benches/model/measure_offset.spi sweeps the same list
+OFFSET_SUPPLIES = (2.10, 2.20, 2.30, 2.40, 2.50, 3.00)
+
+
+def offset_names(supplies=OFFSET_SUPPLIES):
+    """The figures that measure_offset.spi prints, one a supply."""
+    return [f"vos_mv_{round(v * 100)}" for v in supplies]
 
 
 def rising(xs, *ys):
@@ -40,8 +48,8 @@ def block_params(run_dir):
             f"{vref31:.4f} V at DC: one of them is not the started state")
     r = spice.run(deck("model/divider.sp", code=CODE), run_dir, "divider", ["r_fall", "r_rise"])
 
-    wanted = [f"vos_mv_{round(v * 100)}" for v in OFFSET_SUPPLIES]
-    wanted += ["released", "ramp_trip_mv", "bad_trip_mv"]
+    names = offset_names()
+    wanted = names + ["released", "ramp_trip_mv", "bad_trip_mv"]
     slope_tap = r["r_fall"] * VDD_SLOPE
     d = spice.run(deck("model/detect.sp", vref_in=f"{vref25:.6f}", ibc_a=f"{ibc25:.6e}",
                        ibd_a=f"{ibd25:.6e}", slope=f"{slope_tap:.6g}"),
@@ -49,7 +57,7 @@ def block_params(run_dir):
     if d["released"] < 0.9:
         raise spice.SimulationError(f"detect: RST_N at {d['released']:.3f} x VDD before the ramp, "
                                     "not released")
-    vos = [d[w] / 1000 for w in wanted[:3]]
+    vos = [d[n] / 1000 for n in names]
     vos25 = model.interpolate(OFFSET_SUPPLIES, vos, "offset")(2.5)
     return {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -67,7 +75,11 @@ def block_params(run_dir):
     }
 
 
-def main():
+def main(argv=None):
+    args = argparse.ArgumentParser(description="Model threshold against the whole monitor.")
+    args.add_argument("--model-only", action="store_true",
+                      help="the model's block decks alone, without the whole-monitor deck")
+    args = args.parse_args(argv)
     spice.require_signoff_env("model.py")
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -75,8 +87,9 @@ def main():
         path = run_dir / "model_params.json"
         path.write_text(json.dumps(params, indent=1) + "\n")
         vth_model = model.threshold_from(model.load_params(path))
-        vth_circuit = spice.run(spice.signoff_deck("threshold.sp", code=CODE), run_dir, "circuit",
-                                ["vth_fall_v"])["vth_fall_v"]
+        if not args.model_only:
+            vth_circuit = spice.run(spice.signoff_deck("threshold.sp", code=CODE), run_dir,
+                                    "circuit", ["vth_fall_v"])["vth_fall_v"]
     except (spice.SimulationError, model.ModelError) as e:
         sys.exit(f"model.py: {e}")
     vref25 = model.interpolate(params["vref_vdd"], params["vref"])(2.5)
@@ -86,6 +99,8 @@ def main():
     print(f"lag_mv = {1000 * params['lag_v']:.4g}")
     print(f"r_fall = {params['r_fall']:.6g}")
     print(f"vth_model_v = {vth_model:.6g}")
+    if args.model_only:
+        return
     print(f"vth_circuit_v = {vth_circuit:.6g}")
     print(f"vth_diff_mv = {1000 * (vth_model - vth_circuit):.4g}")
     print(f"vth_err_mv = {1000 * abs(vth_model - vth_circuit):.4g}")

@@ -1,4 +1,5 @@
 """Tests of the threshold error and noise model."""
+import importlib.util
 import json
 import math
 import pathlib
@@ -7,7 +8,8 @@ import pytest
 
 from kudmon import model, spice
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 # fixed point
@@ -194,3 +196,112 @@ def test_read_wrdata_missing_column_and_garbled_row(tmp_path):
         spice.read_wrdata(bad, ["v(vref)"])
     with pytest.raises(spice.SimulationError, match="cannot be read"):
         spice.read_wrdata(tmp_path / "none.txt", ["v(vref)"])
+
+
+# offset over the trim range's thresholds
+# model_params_tt.json: the parameters that benches/model.py wrote at tt
+# (extracted core), whose run printed vth_model_v = 2.52591
+RECORDED = CASES / "model_params_tt.json"
+RECORDED_VTH = 2.52591
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def vref_moved(params, dv):
+    """The parameters with VREF's curve moved by dv at every supply."""
+    return dict(params, vref=[v + dv for v in params["vref"]])
+
+
+def flat(vth, supplies):
+    """VREF 1.2 V at every supply, no offset, lag or ramp error: V_th = 1.2 / r exactly."""
+    return dict(GOOD, vref_vdd=[2.0, 3.2], vref=[1.2, 1.2], vos_vdd=list(supplies),
+                vos=[0.0] * len(supplies), vref_ramp_v=0.0, lag_v=0.0, r_fall=1.2 / vth)
+
+
+def test_recorded_parameters_give_the_runs_threshold():
+    assert model.threshold_from(model.load_params(RECORDED)) == pytest.approx(RECORDED_VTH, abs=1e-5)
+
+
+@pytest.mark.parametrize("vth", [2.12, 2.98])
+def test_bench_offset_span_gives_a_threshold_at_each_end(vth):
+    supplies = model_bench().OFFSET_SUPPLIES
+    assert model.threshold_from(flat(vth, supplies)) == pytest.approx(vth, abs=1e-6)
+
+
+@pytest.mark.parametrize("vth", [2.05, 3.05])
+def test_bench_offset_span_refuses_a_threshold_past_its_ends(vth):
+    supplies = model_bench().OFFSET_SUPPLIES
+    with pytest.raises(model.ModelError, match="offset against VDD: .* outside 2.1000..3.0000"):
+        model.threshold_from(flat(vth, supplies))
+
+
+@pytest.mark.parametrize("target", [2.12, 2.98])
+def test_recorded_threshold_near_each_end_of_the_span(target):
+    # VREF moved by r (target - 2.526 V); the offset read at the new threshold
+    # (-2.6 mV near 2.1 V against -0.77 mV at 2.5 V) moves it a few mV more
+    params = model.load_params(RECORDED)
+    dv = params["r_fall"] * (target - RECORDED_VTH)
+    vth = model.threshold_from(vref_moved(params, dv))
+    assert vth == pytest.approx(target, abs=0.01)
+    vos = model.interpolate(params["vos_vdd"], params["vos"])(vth)
+    vref = model.interpolate(params["vref_vdd"], params["vref"])(vth) + dv + params["vref_ramp_v"]
+    assert vth * params["r_fall"] == pytest.approx(vref + vos - params["lag_v"], abs=1e-6)
+
+
+@pytest.mark.parametrize("target", [2.05, 3.05])
+def test_recorded_threshold_past_the_span_fails(target):
+    params = model.load_params(RECORDED)
+    dv = params["r_fall"] * (target - RECORDED_VTH)
+    with pytest.raises(model.ModelError, match="offset against VDD"):
+        model.threshold_from(vref_moved(params, dv))
+
+
+# the bench's output, with and without the whole monitor
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    mod = model_bench()
+    for var in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(var, str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run(deck, folder, name, wanted, timeout=1800):
+        decks.append(name)
+        return {"vth_fall_v": 2.5256}
+    monkeypatch.setattr(mod.spice, "run", run)
+    monkeypatch.setattr(mod, "block_params", lambda run_dir: json.loads(RECORDED.read_text()))
+    mod.decks = decks
+    return mod
+
+
+def figures(text):
+    return spice.parse_figures(text, [m.group(1) for m in map(spice.FIGURE.match, text.splitlines()) if m])
+
+
+def test_model_only_runs_no_whole_monitor_deck(bench, capsys):
+    bench.main(["--model-only"])
+    out = figures(capsys.readouterr().out)
+    assert bench.decks == []
+    assert out["vth_model_v"] == pytest.approx(RECORDED_VTH, abs=1e-5)
+    assert "vth_err_mv" not in out and "vth_circuit_v" not in out
+
+
+def test_whole_bench_compares_with_the_monitor(bench, capsys):
+    bench.main([])
+    out = figures(capsys.readouterr().out)
+    assert bench.decks == ["circuit"]
+    assert out["vth_diff_mv"] == pytest.approx(1000 * (RECORDED_VTH - 2.5256), abs=0.01)
+    assert out["vth_err_mv"] == pytest.approx(abs(out["vth_diff_mv"]), abs=1e-9)
+
+
+def test_model_only_past_the_span_exits_with_the_reason(bench, monkeypatch):
+    params = json.loads(RECORDED.read_text())
+    low = vref_moved(params, params["r_fall"] * (2.05 - RECORDED_VTH))
+    monkeypatch.setattr(bench, "block_params", lambda run_dir: low)
+    with pytest.raises(SystemExit, match="outside 2.1000..3.0000"):
+        bench.main(["--model-only"])

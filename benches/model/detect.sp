@@ -29,25 +29,14 @@ cw_inm inm 0 10f
 cw_bad bad 0 25f
 cw_rst rst 0 5f
 .csparam vref_in={vref_in} vdd_t={vdd_t} t_ramp={t_ramp} t_end={t_ramp + span/slope}
+.include $ROOT/benches/model/measure_offset.spi
 .control
-let lo = vref_in - 0.02
-let hi = vref_in + 0.02
-let t_before = t_ramp - 1u
-* offset at three supplies
-foreach cv 240 250 260
-  let vs = $cv/100
-  alter vsup dc=$&vs
-  dc vinm $&lo $&hi 0.0002
-  let thr = 0.5*vs
-  meas dc trip when v(bad)=thr fall=1
-  let vos_mv = 1000*(trip - vref_in)
-  echo "vos_mv_$cv = $&vos_mv"
-end
 * lag up to RST_N on the falling ramp
 alter vsup dc=$&vdd_t
 save v(inm) v(bad) v(rst_n)
 tran 100n $&t_end 0 100n
 let thr = 0.5*vdd_t
+let t_before = t_ramp - 1u
 meas tran rn_before find v(rst_n) at=$&t_before
 meas tran inm_at_rst find v(inm) when v(rst_n)=thr fall=1 from=$&t_ramp
 meas tran inm_at_bad find v(inm) when v(bad)=thr rise=1 from=$&t_ramp
