@@ -62,26 +62,33 @@ xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 
 xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
 xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
 
-* R_C, 7 segments of the R_G unit
+* R_C, 4 segments of the R_G unit
 * Sets PC = PG - I_N1 R_C. Its body is an n-well on VDD, so that its
-* distributed capacitance moves with VDD on a supply step.
+* distributed capacitance moves with VDD on a supply step. At 7 segments
+* the mirror had VSD to spare and the core needed about 15 us more of the
+* 1 ms ramp at ss -40 C before it could start.
 xrc1 pg c1 vdd sky130_fd_pr__res_high_po w=0.35 l=200
 xrc2 c1 c2 vdd sky130_fd_pr__res_high_po w=0.35 l=200
 xrc3 c2 c3 vdd sky130_fd_pr__res_high_po w=0.35 l=200
-xrc4 c3 c4 vdd sky130_fd_pr__res_high_po w=0.35 l=200
-xrc5 c4 c5 vdd sky130_fd_pr__res_high_po w=0.35 l=200
-xrc6 c5 c6 vdd sky130_fd_pr__res_high_po w=0.35 l=200
-xrc7 c6 pc vdd sky130_fd_pr__res_high_po w=0.35 l=200
+xrc4 c3 pc vdd sky130_fd_pr__res_high_po w=0.35 l=200
 * PC bootstrap to VDD, 50 fF
 * A larger one holds PC better on a supply step but is charged by M_C's
 * zero-VGS current at start-up: 0.6 pF took the ss -40 C start to 630 us.
 xcbc vdd pc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * native core
-* M_C, W/L 50/1.2: its zero-VGS current starts the core
+* M_C, 4 x 50/1.2: its zero-VGS current starts the core
+* The gate lines slew on this current alone until the mirror conducts: 1 nA
+* at ss -40 C for one 50 um device, two thirds of an 840 us start. Four
+* start the core on the 1 ms ramp about 390 us sooner. Each more adds about 20 mV
+* of VREF sag on the 3.3 -> 2.3 V step, where M_C is in triode and its gate
+* couples the fall of D1 into VREF.
 * (L = 1.2, not 1.0: the card fails its parameter check at ff 105 C)
-xmc pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-* M_C2, 8 units of M_C on M2's drain
+xmc1 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc2 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc3 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc4 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* M_C2, 8 units of 50/1.2 on M2's drain
 * The kit's native has a positive Vth; M_C2 keeps M2's drain up at low
 * VREF so that the loop has a single crossing. At 12 units (K2) 4 of 40
 * mismatch samples still had a low stable point at -40 C; at 8, none.
@@ -149,11 +156,12 @@ xrg11 g10 g11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg12 g11 g12 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg13 g12 e vss sky130_fd_pr__res_high_po w=0.35 l=200
 xq1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40
-* VREF hold, about 3.5 pF
-* Holds VREF through the drain-junction kick and the mirror's sag on a
-* supply step (sag 228 -> 46 mV, tt). Twelve units charge it, so it adds
-* little to the start at ss -40 C (223 -> 341 us).
-xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* VREF hold, about 7 pF
+* Holds VREF through the drain-junction kick, the mirror's sag and M_C's
+* gate coupling on a supply step (extracted, tt: 132 mV at 3.5 pF with
+* M_C at 4 x 50, 72 mV at 7 pF). Twelve units charge it once the loop has
+* gained: about 50 us of the ss -40 C start.
+xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * bias sinks IBC (8 units) and IBD (3 units)
 * NMOS W/L 2/8: long for matching and output resistance
