@@ -6,8 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test pytest signoff pending netlists ref-dead dr-runs crossings clean
 
-# The main job: the whole monitor on the slow supply triangle at tt.
-sim:
+# The main job: the whole monitor on the slow supply triangle at tt, with the
+# reference core extracted from build/ref_core.gds (drawn first).
+sim: layout
 	$(SIGNOFF) sim signoff/kudmon.toml function --corner tt
 
 # All of CI: the project's tests, the layout, sign-off on every configuration, the open list.
@@ -99,6 +100,22 @@ flow:
 
 logic-cosim:
 	$(PYTHON) logic/cosim/run_cosim.py
+
+# Recorded run outside CI: the whole monitor through brown-outs to 2.0 and
+# 1.5 V and back to 3.3 V at tt, ss_cold and ff_hot (benches/brownout.sp;
+# results in doc/datasheet.md). A throwaway configuration adds the deck to
+# signoff/kudmon.toml's, so that `signoff run` never sees it.
+.PHONY: brownout
+BROWNOUT = build/brownout
+BROWNOUT_CORNERS ?= tt,ss_cold,ff_hot
+BROWNOUT_LEVELS ?= 2.0,1.5
+brownout: layout
+	mkdir -p $(BROWNOUT)
+	printf '%s\n' '# Throwaway configuration of make brownout.' 'include = "signoff/kudmon.toml"' \
+	  'name = "brownout"' '' '[[bench]]' 'name = "brownout"' 'deck = "benches/brownout.sp"' \
+	  > $(BROWNOUT)/brownout.toml
+	$(SIGNOFF) sim $(BROWNOUT)/brownout.toml brownout --corner $(BROWNOUT_CORNERS) \
+	  --at vlow=$(BROWNOUT_LEVELS) --out $(BROWNOUT)/sim -j 2
 
 # Datasheet plots outside CI: doc/vth_trim.png, trim_codes.png, ramps.png and
 # step_droop.png from fresh runs under build/plots (about 15 minutes at -j 2).

@@ -1,15 +1,18 @@
 * ramp: power-up and power-down ramps
-* 0 -> 3.6 V in {tramp}, to {vdd}, held to 1 ms, down at the same slope; then
-* the static rising threshold from a slow ramp (2.2 -> 2.9 V at 1 mV/us).
 .param code=16
 .param tramp=10u
 .include $ROOT/benches/harness.spi
+* 3.6 V from the ramp's end to the hold's end
+* (the release window: a late release reads as late as it is at every corner)
 .param t2={tramp + 1m}
-.param t3={t2 + tramp*vdd/3.6}
-.param t5={t3 + 40u}
+* then the corner's supply, and down at the ramp's slope
+.param t3={t2 + 20u}
+.param t4={t3 + tramp*vdd/3.6}
+* static rising threshold: 2.2 -> 2.9 V at 1 mV/us
+.param t5={t4 + 40u}
 .param t6={t5 + 1m}
 .param t7={t6 + 700u}
-vsup sup 0 pwl(0 0 {tramp} {3.6 + 0} {tramp + 10u} {vdd} {t2} {vdd} {t3} 0 {t3 + 20u} 0 {t5} 2.2 {t6} 2.2 {t7} 2.9)
+vsup sup 0 pwl(0 0 {tramp} {3.6 + 0} {t2} {3.6 + 0} {t2 + 10u} {vdd} {t3} {vdd} {t4} 0 {t4 + 20u} 0 {t5} 2.2 {t6} 2.2 {t7} 2.9)
 brr rr 0 v='v(xdut.rst) - 0.5*v(vdd)'
 vthold thold 0 {t2}
 vtslow tslow 0 {t6}

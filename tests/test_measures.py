@@ -6,6 +6,7 @@ ngspice through kudmon.spice and checks the figures: known values, the sign
 of a difference, both orders where a measure picks the worst, and a missing
 event, which must fail.
 """
+import re
 import shutil
 
 import pytest
@@ -179,15 +180,17 @@ def test_inrange_not_released_gives_no_figure(tmp_path):
             ["rst_min_v"])
 
 
-# --- ramp: the worse of the two holds, in both orders; release --------------
+# --- ramp: the worse of the two holds, in both orders; release and its lag --
 
-def ramp_deck(k_up, k_dn, tail=None, bump=None):
+def ramp_deck(k_up, k_dn, tail=None, bump=None, t_rel=8e-6, rst_falls=False):
     """VDD 0 -> 3.6 V in 10 us, held to 100 us, down to 0 V at 110 us; slow ramp
     2.2 -> 2.9 V from 140 to 840 us. RST_N = k(t) x VDD: k_up while held on
-    the way up (release at 8 us, VDD = 2.88 V), k_dn after the assertion at
-    105 us (a 10 ns fall from 1), released on the slow ramp at 2.6 V. tail:
-    the fall reaches only 0.098 in 5 ns and then k_dn `tail` later.
-    bump: (time, k) for a 20 ns rise of k on the way down."""
+    the way up, released at t_rel (8 us is VDD = 2.88 V), k_dn after the
+    assertion at 105 us (a 10 ns fall from 1), released on the slow ramp at
+    2.6 V. t_rel None: no release on the fast ramp, with RST still high, or
+    falling at 8 us if rst_falls. tail: the fall reaches only 0.098 in 5 ns
+    and then k_dn `tail` later. bump: (time, k) for a 20 ns rise of k on the
+    way down."""
     t_rel_slow = 140e-6 + (2.6 - 2.2) / 0.7 * 700e-6
     if tail is None:
         down = [(105e-6 + 10e-9, k_dn)]
@@ -196,9 +199,14 @@ def ramp_deck(k_up, k_dn, tail=None, bump=None):
     if bump is not None:
         t_b, k_b = bump
         down += [(t_b - 10e-9, k_dn), (t_b, k_b), (t_b + 10e-9, k_dn)]
-    k = ([(0, k_up), (8e-6, k_up), (8.01e-6, 1), (105e-6, 1)] + down +
+    if t_rel is None:
+        up = [(0, k_up), (105e-6, k_up)]
+        rr = [(0, 1), (7.99e-6, 1), (8e-6, -1), (840e-6, -1)] if rst_falls else [(0, 1), (840e-6, 1)]
+    else:
+        up = [(0, k_up), (t_rel, k_up), (t_rel + 1e-8, 1), (105e-6, 1)]
+        rr = [(0, 1), (t_rel - 1e-8, 1), (t_rel, -1), (104.99e-6, -1), (105e-6, 1), (840e-6, 1)]
+    k = (up + down +
          [(130e-6, k_dn), (130.01e-6, 0.02), (t_rel_slow, 0.02), (t_rel_slow + 1e-8, 1), (840e-6, 1)])
-    rr = [(0, 1), (7.99e-6, 1), (8e-6, -1), (104.99e-6, -1), (105e-6, 1), (840e-6, 1)]
     return "\n".join([
         "* span 840u 100n",
         "vdd vdd 0 " + pwl([(0, 0), (10e-6, 3.6), (100e-6, 3.6), (110e-6, 0), (120e-6, 0),
@@ -211,15 +219,48 @@ def ramp_deck(k_up, k_dn, tail=None, bump=None):
         "vthold thold 0 100u", "vtslow tslow 0 140u"])
 
 
+# the fast ramp crosses the static 2.6 V at 10 us x 2.6 / 3.6
+T_STATIC_US = 10 * 2.6 / 3.6
+
+
 def test_ramp_worst_is_the_hold_on_the_way_down(tmp_path):
-    f = run(tmp_path, ramp_deck(0.05, 0.08), "measure_ramp.spi", ["held_ratio", "release_mv"])
+    f = run(tmp_path, ramp_deck(0.05, 0.08), "measure_ramp.spi",
+            ["held_ratio", "release_mv", "release_lag_us"])
     assert f["held_ratio"] == pytest.approx(0.08, abs=2e-3)
     assert f["release_mv"] == pytest.approx(280, abs=5)
+    assert f["release_lag_us"] == pytest.approx(8 - T_STATIC_US, abs=0.02)
 
 
 def test_ramp_worst_is_the_hold_on_the_way_up(tmp_path):
     f = run(tmp_path, ramp_deck(0.08, 0.05), "measure_ramp.spi", ["held_ratio"])
     assert f["held_ratio"] == pytest.approx(0.08, abs=2e-3)
+
+
+@pytest.mark.parametrize("t_rel", [40e-6, 80e-6])
+def test_ramp_release_after_the_ramp_reads_its_lag(tmp_path, t_rel):
+    # released at 3.6 V, 40 or 80 us into the run: 1000 mV either way, and
+    # the lag grows with the time
+    f = run(tmp_path, ramp_deck(0.05, 0.08, t_rel=t_rel), "measure_ramp.spi",
+            ["release_mv", "release_lag_us"])
+    assert f["release_mv"] == pytest.approx(1000, abs=5)
+    assert f["release_lag_us"] == pytest.approx(t_rel * 1e6 - T_STATIC_US, abs=0.05)
+
+
+def test_ramp_early_release_has_a_negative_lag(tmp_path):
+    # released at 6 us (VDD 2.16 V), before the ramp reaches 2.6 V
+    f = run(tmp_path, ramp_deck(0.05, 0.08, t_rel=6e-6), "measure_ramp.spi",
+            ["release_mv", "release_lag_us"])
+    assert f["release_mv"] == pytest.approx(-440, abs=5)
+    assert f["release_lag_us"] == pytest.approx(6 - T_STATIC_US, abs=0.02)
+
+
+@pytest.mark.parametrize("rst_falls", [False, True])
+def test_ramp_without_a_release_gives_no_lag(tmp_path, rst_falls):
+    # RST_N never rises on the fast ramp, with RST high or RST released
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, ramp_deck(0.05, 0.08, t_rel=None, rst_falls=rst_falls), "measure_ramp.spi",
+            ["release_lag_us"])
+    assert not re.search(r"^\s*release_lag_us\s*=", (tmp_path / "t.log").read_text(), re.M)
 
 
 def test_ramp_down_window_opens_after_a_slow_assertion_edge(tmp_path):
@@ -234,6 +275,69 @@ def test_ramp_down_window_still_sees_a_later_rise(tmp_path):
     f = run(tmp_path, ramp_deck(0.02, 0.03, tail=40e-9, bump=(107e-6, 0.09)),
             "measure_ramp.spi", ["held_ratio"])
     assert f["held_ratio"] == pytest.approx(0.09, abs=3e-3)
+
+
+# --- brownout: release after VDD is back, and whether REF_OK fell ----------
+
+def brownout_deck(delay, ok_falls=True, released=True, asserted=True, again=None, t_as=107e-6):
+    """VDD 3.3 V, down to 2.0 V over 100..110 us, back up over 310..320 us,
+    end at 800 us. RST_N falls through VDD/10 at t_as (not if `asserted` is
+    False) and is released `delay` after 320 us (None: never); REF_OK below
+    VDD/2 from 115 to 330 us if ok_falls. released False: RST_N sits between
+    VDD/10 and VDD/2 before the fall; again: time of a 1 us fall of RST_N
+    after its release."""
+    rh = [(0, 1 if released else -0.2), (t_as - 1e-8, 1 if released else -0.2)]
+    rt = [(0, 1 if released else 0.2), (t_as - 1e-8, 1 if released else 0.2)]
+    after = []
+    if asserted:
+        after += [(t_as, -1)]
+        if delay is not None:
+            t_rel = 320e-6 + delay
+            after += [(t_rel - 1e-8, -1), (t_rel, 1)]
+    else:
+        after += [(t_as, 1)]
+    if again is not None:
+        after += [(again - 1e-8, 1), (again, -1), (again + 1e-6, -1), (again + 1e-6 + 1e-8, 1)]
+    after.append((800e-6, after[-1][1]))
+    rok = [(0, 1), (115e-6, 1), (115.01e-6, -1), (330e-6, -1), (330.01e-6, 1), (800e-6, 1)]
+    return "\n".join([
+        "* span 800u 100n",
+        "vdd vdd 0 " + pwl([(0, 3.3), (100e-6, 3.3), (110e-6, 2.0), (310e-6, 2.0), (320e-6, 3.3),
+                            (800e-6, 3.3)]),
+        "vrh rh 0 " + pwl(rh + after),
+        "vrt rt 0 " + pwl(rt + after),
+        "vrok rok 0 " + (pwl(rok) if ok_falls else "1"),
+        "vtdn tdn 0 100u", "vtup tup 0 310u", "vtback tback 0 320u", "vtend tend 0 800u"])
+
+
+BROWNOUT = ["brownout_release_us", "ref_ok_fell"]
+
+
+@pytest.mark.parametrize("delay_us", [100, 200])
+def test_brownout_known_release_delay(tmp_path, delay_us):
+    f = run(tmp_path, brownout_deck(delay_us * 1e-6), "measure_brownout.spi", BROWNOUT)
+    assert f["brownout_release_us"] == pytest.approx(delay_us, abs=0.2)
+    assert f["ref_ok_fell"] == 1
+
+
+def test_brownout_release_on_the_edge_is_negative(tmp_path):
+    # released at 315 us, halfway up the edge, with REF_OK never down
+    f = run(tmp_path, brownout_deck(-5e-6, ok_falls=False), "measure_brownout.spi", BROWNOUT)
+    assert f["brownout_release_us"] == pytest.approx(-5, abs=0.2)
+    assert f["ref_ok_fell"] == 0
+
+
+@pytest.mark.parametrize("kw", [dict(released=False), dict(asserted=False), dict(delay=None),
+                                dict(t_as=312e-6), dict(again=600e-6)],
+                         ids=["not_released_before", "never_asserted", "never_released",
+                              "asserted_after_the_dip", "released_again"])
+def test_brownout_without_its_events_gives_no_figure(tmp_path, kw):
+    args = dict(delay=100e-6)
+    args.update(kw)
+    delay = args.pop("delay")
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, brownout_deck(delay, **args), "measure_brownout.spi", BROWNOUT)
+    assert not re.search(r"^\s*brownout_release_us\s*=", (tmp_path / "t.log").read_text(), re.M)
 
 
 # --- startup: VREF on the ramp against settled ------------------------------

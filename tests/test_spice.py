@@ -106,7 +106,9 @@ def test_loop_copy_of_extracted_fingers():
 def test_loop_copy_of_the_real_cell():
     loop = load_loop()
     out = loop.broken_copy((ROOT / "cells" / "ref_core.spice").read_text())
-    assert out.count(" cg ") == 1
+    # M_C is four devices, xmc1..xmc4; M_C2 and MN_V keep VREF
+    assert out.count(" cg ") == 4
+    assert all(f"xmc{k} pc cg d1" in out for k in range(1, 5))
 
 
 def test_loop_copy_without_m_c_fails():

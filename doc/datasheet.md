@@ -134,6 +134,36 @@ fully-on devices, and are replaced by a stated bound (doc/failures.md 50).
 The sigma after trim is mostly the code step's rounding (6.8 mV); the drift
 column is the nominal part's, which the trim's 2.51 V aim centres.
 
+## Release after a brown-out
+
+A brown-out pulls RST_N low as any fall through the threshold does. How
+long RST_N stays low once VDD is back depends on whether the dip took
+REF_OK down:
+
+- REF_OK stays high: RST_N is released on the way up, near the rising
+  threshold (a little above it while VREF recovers).
+- REF_OK falls: the hold-off restarts when REF_OK rises again, so RST_N
+  stays low for about the hold-off's length after VDD is back.
+
+The figure is the time from VDD back at 3.3 V (the end of its rising edge)
+to RST_N rising through VDD/2; a negative figure is a release on the edge.
+VDD starts at the corner's supply, falls in 10 us to the level of the row,
+stays there 200 us and rises to 3.3 V in 10 us; code 16, RST_N into
+100 kohm and 1 pF.
+
+| brown-out to | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 2.0 V | -4.0 us, REF_OK stays high | -4.2 us, REF_OK stays high | 60.5 us, REF_OK falls |
+| 1.5 V | -201.0 us: released 9 us into the 1.5 V level (Not met) | 154.4 us, REF_OK falls | 62.8 us, REF_OK falls |
+
+Source: `make brownout` (benches/brownout.sp through `signoff sim` at tt,
+ss_cold and ff_hot, vlow = 2.0 and 1.5 V); reference core extracted from
+build/ref_core.gds, divider, comparator, deglitch and output stage
+schematic. At tt, `make brownout BROWNOUT_CORNERS=tt
+BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8` gives 108.4 us at 1.3 V and 90.4 us
+at 1.8 V (REF_OK falls), and a release during or just after the brown-out
+from 1.4 to 1.7 V (Not met).
+
 ## Production trim
 
 You trim each part once, at 27 C:
@@ -180,7 +210,8 @@ Magic, LVS match (signoff run signoff/ref_core.toml).
 ## Not met
 
 What the specification asks and this version does not meet, from
-signoff/pending, which `make test` prints:
+signoff/pending, which `make test` prints, and from the recorded brown-out
+run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
@@ -189,8 +220,11 @@ signoff/pending, which `make test` prints:
 | startup | VREF not within 1 % at 2.45 V on the 10 us ramp (every corner) and the 1 ms ramp at ss_cold | the same start: out of reach on the 10 us ramp |
 | ramp_release_1ms | 126 mV late at ss_cold | at ss -40 C the core settles about 0.72 ms into the 1 ms ramp, and the release waits for REF_OK's 100 us hold-off |
 | assert_delay_fast (stretch) | 239..359 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| reset held from 1.0 V, after a brown-out (tt) | held 200 us at 1.4, 1.5 or 1.6 V, RST_N is released 8 to 16 us into the level and not pulled low again when VDD returns; after 1.7 V it is released at about 2.1 V on the way up | VREF sags under TAP before REF_OK falls, or lags TAP on the way up while REF_OK stays high, and the comparator then reads a good supply with no hold-off running (doc/failures.md 53) |
 
-These misses make the release late, never early: on a power-up faster than
-about 1 ms, kudmon keeps RST_N low until its reference has started and
-REF_OK's hold-off has passed, about 160 us after the start of a 10 us ramp
-at tt and up to about 0.7 ms at ss -40 C, whatever VDD has reached by then.
+All but the brown-out row make the release late, never early: on a
+power-up faster than about 1 ms, kudmon keeps RST_N low until its reference
+has started and REF_OK's hold-off has passed, about 160 us after the start
+of a 10 us ramp at tt and up to about 0.7 ms at ss -40 C, whatever VDD has
+reached by then. The brown-out row releases early: if your supply can sit
+between 1.4 and 1.7 V, do not rely on RST_N alone in this version.

@@ -367,3 +367,25 @@ command's single-bench run on the schematic.
     only then the successive approximation runs, where code 0 surely clears
     BAD. Without the low trials the bench counts 323 failed checks; with
     them, 0.
+
+## Brown-out
+
+53. **Reset released during a brown-out held at 1.4..1.6 V, and early after
+    1.7 V (tt; make brownout, open).** VDD goes from 3.3 V down to the level
+    in 10 us, stays 200 us, and comes back. At 1.5 V the core loses
+    headroom: VREF sags from 0.96 V to under TAP (0.70 V) 8.4 us into the
+    level, while REF_OK is still high; REF_OK falls 2.2 us later. In between,
+    the comparator reads a good supply and the fast clear drops the timing
+    node. The latch holds a set reset only while its hold input is high,
+    and that is low because REF_OK was high, so RST_N rises to VDD. The
+    hold-off that REF_OK's fall then starts only holds a reset that is
+    already set, and on the way back VREF restarts under TAP, so RST_N is
+    never pulled low again. At 1.7 V REF_OK stays high and VREF sags to
+    0.89 V; on the rising edge TAP outruns VREF and RST_N is released at
+    about 2.1 V. Dips to 1.3, 1.8 and 2.0 V are good, and so are ss_cold and
+    ff_hot at 1.5 and 2.0 V. The 1 ms ramp down passes through the window
+    too fast to show it (held_ratio 0.024).
+54. **A 0.5 us release at 1.2 V at ss -40 C in the brown-out deck**
+    (numerical). With 200 ns steps the timing node sagged and RST_N rose
+    above VDD; with 50 ns steps it holds, and RST_N is released 188 us after
+    VDD is back. Fix: the deck steps at most 50 ns.
