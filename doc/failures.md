@@ -389,3 +389,70 @@ command's single-bench run on the schematic.
     (numerical). With 200 ns steps the timing node sagged and RST_N rose
     above VDD; with 50 ns steps it holds, and RST_N is released 188 us after
     VDD is back. Fix: the deck steps at most 50 ns.
+
+## The reference's start at ss -40 C
+
+55. **The start at ss -40 C, measured before it was changed.** `python3
+    tools/ref_start.py --corner ss_cold` on the extracted core alone (its
+    layout before 56), VDD stepped to a fixed 2.45 V in 10 us; `--corner tt`
+    and `--corner ff_hot` for the escape current. Escape current with VREF
+    and VG held at 0 V (M_C, M1 and R_A in series): 0.39 nA at ss -40 C,
+    7.4 nA at tt, 22.6 nA at ff 105 C. In the start itself VG sits at
+    0.10..0.11 V (kicked up by the step; M5 carries nearly nothing), so M1
+    is in triode with about 1 mV across it and M_C alone sets the current:
+    1.28 nA 30 us in, 1.06 nA over the slew. Node by node, capacitance from
+    an AC run with every other node held at its value 30 us in and at the
+    10 % point of VREF (t10):
+
+    | node | C at 30 us | C at t10 | of it wire (extracted) | V at 30 us | V at t10 | final |
+    |---|---|---|---|---|---|---|
+    | gate line PG + PC | 1402 fF | 1522 fF | 215 fF | 2.254 V | 1.312 V | 1.212 V |
+    | VG | 245 fF | 315 fF | 98 fF | 0.110 V | 0.362 V | 0.605 V |
+    | S1 | 423 fF | 434 fF | 108 fF | 0.002 V | 0.054 V | 0.399 V |
+    | VREF | 5080 fF | 5071 fF | 371 fF | 0.005 V | 0.120 V | 1.206 V |
+    | D1 | 103 fF | 135 fF | 27 fF | 0.003 V | 0.054 V | 0.921 V |
+
+    The start has two parts. From the step to about 570 us the gate line
+    slews down by 0.9 V on M_C's current alone (0.96 pC from 30 us to t10 =
+    704 us): two thirds of the 837 us to 1 %. The loop then gains, and the
+    mirror charges VREF (5.1 pF, 6.1 pC), VG and S1 in the last 270 us. So
+    the levers are M_C's zero-VGS current and the gate line's charge; VREF's
+    capacitor costs time only once the mirror conducts.
+56. **The start at ss -40 C made faster (attempts; the extracted core alone,
+    `tools/ref_start.py --ramp 1m` for REF_OK's rise t_ok and VREF within
+    1 % t99 on the 1 ms ramp at ss_cold; benches/blocks/ref_core_step.sp on
+    the extracted netlist for the sag at tt/ss_cold/ff_hot; sigma(VREF)
+    from `tools/refruns.py mc --samples 40`, tt, 27 C).** Before: t_ok 927,
+    t99 954 us; sag 72/-/83 mV (the ss_cold deck's core had not started by
+    its edge); sigma 4.13 % (5.52 % over 300 samples). The hold-off is
+    about 104 us at ss_cold in every attempt (the deglitch and its bias are
+    unchanged), so the release at ss_cold needs t_ok by about 615 us.
+    1. M_C 4 x 50 um (escape 4x): t_ok 531, t99 561 us; sag 132/125/145 mV;
+       sigma unchanged. 8 x 50 um: 512/543 us: past 4x the ramp's start
+       waits for headroom, not for the escape.
+    2. Spent on matching, M_C 8 x 50 um with mirror units 4/12 and 4/16:
+       t_ok 535 and 594 us; sigma 3.11 and 2.47 %; sag 197/186/210 and
+       190/180/211 mV. The sag is M_C itself: at 2.3 V M_C is in triode at
+       every corner (VDS under 15 mV at DC), so D1 follows PC down on the
+       edge and M_C's gate capacitance couples that fall into VREF. A PC
+       bootstrap of 0.6 and 3.2 pF (schematic) left 181 and 137 mV; R_C at
+       4 or 5 segments left it unchanged.
+    3. M_C 2 and 3 x 50 um, units 4/8: t_ok 655 and 570 us; sag 94/87/106
+       and 113/106/126 mV: about 20 mV of sag per 50 um of M_C.
+    4. VREF hold 7 pF (60 um MIM): M_C 3 x 50: 619/676 us, sag 65/60/76 mV;
+       4 x 50: 573/625 us, sag 77/71/88 mV; 4 x 50 with 4/12 units:
+       662/717 us; 6 x 50 with 4/12 units: 601/651 us, sag 101/92/117 mV.
+       10 pF (two 50 um MIMs; one 71 um MIM does not fit over a resistor
+       group) with 5..6 x 50 and 4/12..4/16 units: t_ok 620..706, t99
+       695..777 us, sag 64..80 mV: the sag is bought back, the start lost.
+    5. R_C at 4 segments, 4 x 50, 7 pF: t_ok 557, t99 611 us, sag
+       72/68/79 mV, sigma unchanged. Chosen: the start target met with
+       60 us to spare and a sag no worse than before. With 4/10 units and
+       5 x 50 the sag was 82/77/91 mV at 575/628 us, for about 13 % less
+       spread: the matching this start could buy costs sag that the step
+       has no room for.
+    Whole monitor with 5 (signoff sim ramp startup step droop, every
+    corner): ramp_release_1ms 12.1, 12.5, 10.7 mV (lag 3.4, 3.5, 3.0 us) at
+    tt, ss_cold, ff_hot; startup_1ms 0.69, 0.57, 0.68 %; assert_delay 275,
+    361, 238 ns; ramp_held at most 0.047. make ref-forced: 30 of 30 samples
+    cross once, at least 34 nA of push below.
