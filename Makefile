@@ -66,6 +66,15 @@ ref-mc:
 ref-refok:
 	$(PYTHON) tools/refruns.py refok
 
+# Recorded run outside CI (doc/failures.md 55, 56): the extracted core alone
+# started on a fixed 2.45 V at ss -40 C, tt and ff 105 C (escape current,
+# node capacitances, times), and on the 1 ms ramp at ss -40 C.
+.PHONY: ref-start
+ref-start: layout
+	$(SIGNOFF) extract signoff/ref_core.toml ref_core
+	for c in ss_cold tt ff_hot; do $(PYTHON) tools/ref_start.py --corner $$c; done
+	$(PYTHON) tools/ref_start.py --corner ss_cold --ramp 1m --tag ramp1m
+
 # Crossings that the specification's ranges allow, outside CI: each block's
 # shortest bench once at ff 105 C at 2.7 V, at ss -40 C with low passives,
 # and at ff 105 C with high passives (results in doc/design_review.rst).

@@ -85,6 +85,14 @@ def capacitances(head, vdd, state, folder, want):
     return refruns.figures(refruns.run_text(folder, ac), want, folder)
 
 
+def charge(rows, col, t_from, t_to):
+    """A current column integrated over [t_from, t_to) by trapezoids, in C."""
+    steps = [(a, b) for a, b in zip(rows, rows[1:]) if t_from <= a[0] < t_to]
+    if not steps:
+        raise refruns.RunError(f"no samples between {t_from:.3g} and {t_to:.3g} s")
+    return sum((b[0] - a[0]) * (a[col] + b[col]) / 2 for a, b in steps)
+
+
 def key(name):
     """A group's name as a vector name: its first word."""
     return re.sub(r"\W", "", name.split()[0])
@@ -155,8 +163,7 @@ print vend t10_us t99_us t_ok_us vdd99
     final = {n: final[c] for n, c in cols.items()}
 
     # escape charge: M_C's current integrated from 30 us to the 10 % point
-    q_esc = sum((b[0] - a[0]) * (a[cols["imc"]] + b[cols["imc"]]) / 2
-                for a, b in zip(rows, rows[1:]) if 30e-6 <= a[0] < g["t10_us"] * 1e-6)
+    q_esc = charge(rows, cols["imc"], 30e-6, g["t10_us"] * 1e-6)
     want = [f"c_{key(n)}_ff" for n, _ in GROUPS]
     c = {"zero": capacitances(head, vdd, zero, folder / "ac_zero", want),
          "gain": capacitances(head, vdd, gain, folder / "ac_gain", want)}
