@@ -24,6 +24,9 @@ vtmax tmax 0 {min(tramp/200, 0.1u)}
 save v(vdd) v(rst_n) v(rh) v(rt) v(rr)
 let tstop = @vtstop[dc]
 let tmax = @vtmax[dc]
+* truncation error held tighter: a latch edge of a few ns inside one 50 ns
+* step kicked the deglitch's held node at ff_hot on the 10 us ramp
+option trtol=1
 tran 10n $&tstop 0 $&tmax
 .endc
 .include $ROOT/benches/measure_ramp.spi

@@ -140,7 +140,7 @@ xrb6 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=172
 xrb7 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=172
 xrb8 b7 vss vss sky130_fd_pr__res_high_po w=1.41 l=172
 
-* output leg: R_G, 13 segments of 0.35 x 200 um, and Q1
+* output leg: R_G, 13 segments of 0.35 x 200 um and one of 50 um, and Q1
 * A segment more or less moves VREF by 44 mV.
 xrg1 vref g1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg2 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -154,7 +154,11 @@ xrg9 g8 g9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg10 g9 g10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg11 g10 g11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg12 g11 g12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg13 g12 e vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrg13 g12 g13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+* quarter segment: a little more PTAT
+* VREF's drift from 25 C then spans -8.8..-0.1 mV over the corners at -40
+* and 105 C, against -11.7..+2.3 mV without it (schematic core alone).
+xrg14 g13 e vss sky130_fd_pr__res_high_po w=0.35 l=50
 xq1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40
 * VREF hold, about 7 pF
 * Holds VREF through the drain-junction kick, the mirror's sag and M_C's

@@ -456,3 +456,24 @@ command's single-bench run on the schematic.
     tt, ss_cold, ff_hot; startup_1ms 0.69, 0.57, 0.68 %; assert_delay 275,
     361, 238 ns; ramp_held at most 0.047. make ref-forced: 30 of 30 samples
     cross once, at least 34 nA of push below.
+57. **VREF's drift from 27 C spread over 14 mV across the corners (nominal
+    curvature).** Block deck of VREF against temperature at 2.5 V, schematic
+    core, each corner's process and passives: the drift from 25 C at -40 and
+    105 C was tt -0.5/-8.1, ss_cold +2.3/-11.7, ff_hot -4.4/-3.4 mV, so
+    the trim's aim can centre only part of it. The native-NMOS bandgap
+    paper tunes its high-temperature minimum with M5's overdrive (Section
+    2.4); here a weaker M5 (two in series) let the pair fail when hot (VREF
+    1.07 V at 105 C) and one of the same ratio spread 10.9 mV at tt. Fix: a
+    quarter segment (50 um) at the end of R_G, a little more PTAT: tt
+    -3.0/-5.1, ss_cold -0.1/-8.8, ff_hot -6.9/-0.3 mV (8.7 mV over the
+    corners). A half segment gave 12.1 mV, the hot side at ff rising.
+58. **RST_N rose to 0.6 V at the end of the 10 us ramp at ff_hot
+    (numerical).** signoff run, ramp at ff_hot, 10 us: held_ratio 0.167 at
+    10.16 us. Rerun from the run's own deck with the deglitch's nodes saved:
+    TRIP falls from 3.6 to 0.02 V inside one 35 ns step (its edge is a few
+    ns), and RSTB jumps to 3.5 V for 30 ns with both of its pull-ups off,
+    then alternates by +-12 mV from one point to the next: trapezoidal
+    ringing, as in 38. The same deck stopped at 30 us held 0.017 V. Gear
+    integration read 0.090, steps of at most 25 or 20 ns 0.024 (at 2.0 and
+    2.4 times the run time), trtol = 1 0.024 at the same time. Fix: the
+    ramp deck runs with trtol = 1.
