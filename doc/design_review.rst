@@ -5,8 +5,10 @@ The plan of kudmon's blocks, ports and budgets was reviewed before any design
 work, by hand and without simulation (DR1..DR10). Findings met in simulation
 while building the first cut (K1..K3), the cases of a second reading of the
 plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
-review of the third version of the plan (V1..V5) and the findings of the
-model and logic landing (M1..M5) follow in the same form. The
+review of the third version of the plan (V1..V5), the findings of the
+model and logic landing (M1..M5) and the review of the corners, layout,
+model and logic landings and of the next work (R11..R14, N1..N3) follow in
+the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
 
@@ -45,8 +47,8 @@ run outside CI.
      - Figure 3 with M6: K1 = 3, K2 = 12, M = 2; R_G 2.42 Mohm at minimum
        width.
      - startup.vref_err_pct (10 us, 1 ms); ramp rows.
-     - R_G's RC is no longer the limit; the start is (see R1). startup not
-       met on the 10 us ramp nor at ss_cold on 1 ms (signoff run). Pending.
+     - R_G's RC is no longer the limit; the start is (see R1, R11).
+       startup_1ms met; startup_10us out of reach (signoff run, pending).
    * - DR3
      - Step at ss_cold: a transmission-gate mux is off near the trip.
      - L
@@ -69,8 +71,9 @@ run outside CI.
      - Asymmetric deglitch: starved set (plus a resistor path that tracks
        VDD), clear in 2..4 ns.
      - ramp.release_mv at 10 us; droop.
-     - 126 mV at ss_cold (met there); tt and ff_hot out of reach with the
-       start-up-free core, up to 985 mV (signoff run; R1). Pending.
+     - Out of reach with the start-up-free core: 951..1007 mV, released
+       79..345 us after the crossing, when the hold-off ends (signoff run
+       with the deck of R11; R1). Pending.
    * - DR6
      - Comparator headroom at ss -40 C with the pair's VGS magnitude 1.12 V.
      - L
@@ -160,11 +163,12 @@ run outside CI.
      - Recorded: no start-up circuit; sizes chosen in architecture.md's order
        (doc/failures.md 5, 28, 42).
      - startup, ramp rows; block bench ref_core_ramp.
-     - VREF within 1 % 94 us (tt) and 51 us (ff_hot) into the 10 us ramp,
-       not within 400 us at ss_cold; 615 us at ss -40 C on a fast ramp
-       (block bench ref_core_ramp). Out of reach for the 10 us rows. The
-       sweep recorded covers MIM sizes and mirror area at tt, ss_cold and
-       ff_hot (doc/failures.md 28, 42), not every size named in R1.
+     - Out of reach for the 10 us rows (startup_10us 90.2..98.4 %). The
+       1 ms rows met after R11: M_C four times as wide; the extracted core
+       alone at ss -40 C on a fixed 2.45 V is within 1 % at 351 us (was
+       837; make ref-start). The sweeps recorded cover MIM sizes, mirror
+       area, M_C's width, R_C and VREF's capacitor at tt, ss_cold and
+       ff_hot (doc/failures.md 28, 42, 56), not every size named in R1.
    * - R2
      - The step sag is the loop, and the VREF filter is 8 us.
      - L
@@ -277,8 +281,10 @@ run outside CI.
      - Recorded: the mirror's area was taken over the 0.8 pF budget because
        the threshold with mismatch ranks above start-up.
      - startup at 1 ms; vth_fall_mismatch.
-     - The 1 ms start at ss_cold is missed (99.9 %, signoff run); VREF's
-       spread halved (R3).
+     - The 1 ms start at ss_cold met with the escape current grown four
+       times (R11); the gate line's 1.2..1.6 pF is over the 0.8 pF budget
+       and within it grown with the escape current (make ref-start). VREF's spread is
+       unchanged at 5.5 % (R3, R12).
    * - V5
      - REF_OK would switch off the fast clear after a droop.
      - M
@@ -309,7 +315,7 @@ Review of the model and logic landing (M1 to M5)
      - None: the part fails safe (held in reset) and production trim sees
        no reading. The model's block decks stop with "not the started
        state", so the model's threshold cannot be moved by a measured
-       amount (signoff/pending, fault_rb_model).
+       amount; the fault that moves the model is R_G's (R13).
      - [[fault]] rb_segment_short, fails function_tt.
      - Caught: function_tt gives no falling crossing (signoff run,
        faults 3 of 3).
@@ -356,6 +362,99 @@ Review of the model and logic landing (M1 to M5)
        trim.py.
      - 1 of 96 outside, 2.4487..2.5398 V (signoff run); the one left is
        out of reach of the 5-bit step (doc/failures.md 52).
+
+Review of the corners, layout, model and logic landings, and of the next work (R11 to R14, N1 to N3)
+----------------------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 4 24 18 20
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+     - Result now (run)
+   * - R11
+     - 1 ms ramp at ss_cold, extracted core: VREF within 1 % only at
+       0.947 ms and REF_OK at 0.920 ms, so RST_N is released about 310 us
+       after VDD crosses the rising threshold; the ramp deck went back to
+       the corner's 2.7 V after the ramp, so the figure read 126 mV.
+     - B
+     - The start measured node by node (doc/failures.md 55): two thirds of
+       it is the gate line slewing on M_C's 1 nA. M_C as four 50/1.2
+       devices, R_C at 4 segments, VREF's hold capacitor at 7 pF (56), no
+       start-up device. The ramp deck holds 3.6 V through the release window
+       and prints the lag (release_lag_us).
+     - ramp_release_1ms, startup_1ms; make ref-start;
+       tests/test_measures.py (lag cases).
+     - Met: ramp_release_1ms 12.4, 12.7, 11.1 mV, lag 3.4, 3.5, 3.1 us;
+       startup_1ms under 1 % at every corner (signoff run). Extracted core
+       alone at ss_cold on the 1 ms ramp: REF_OK at 557 us, VREF within 1 %
+       at 611 us (was 927, 954; make ref-start).
+   * - R12
+     - vth_fall_mismatch is set by the spread: sigma(VREF) 5.5 % against
+       the trim range's -14.2..+15.1 % and its 23.6 mV step.
+     - L
+     - Matching from the start's margin costs step sag: mirror units 4/12
+       or 4/16 cut the spread by 25 or 40 %, and the wider M_C that pays
+       for their start adds 40 to 130 mV of VREF sag on the 3.3 -> 2.3 V
+       step (doc/failures.md 56). The nominal curvature narrowed instead:
+       a quarter segment of R_G (57).
+     - vth_fall_mismatch; make ref-mc.
+     - Open: 90 of 96 runs within 2.4652..2.5374 V; 6 give no figure, their
+       27 C readings outside the trim range (samples 6 and 7; signoff run,
+       signoff/pending).
+   * - R13
+     - The R_B short leaves no started state, so no figure of the model
+       moves.
+     - B
+     - A second circuit fault that keeps the core started: R_G with 10 of
+       its 13 whole segments (tests/faults/rg_segments_short.patch), caught
+       by model_vth, a row of the project's own: the model's untrimmed
+       threshold at code 16 from its block decks alone (bench modelvth),
+       2.30..2.70 V. The R_B short stays, caught by function_tt.
+     - The faults check; model_vth.
+     - Caught: model_vth 2.220..2.312 V with the fault, 2 of 3 corners
+       outside (signoff run, faults 4 of 4).
+   * - R14
+     - The release after a brown-out that takes REF_OK down is not stated.
+     - M
+     - benches/brownout.sp (make brownout) and the datasheet's brown-out
+       table. The deck found an early release at tt for dips held at 1.4
+       to 1.7 V (doc/failures.md 53).
+     - make brownout; tests/test_measures.py (brown-out cases).
+     - 2.0 V: released 4 us before VDD is back at tt and ss_cold (REF_OK
+       stays high), 60.5 us after it at ff_hot. 1.5 V: 154 and 63 us at
+       ss_cold and ff_hot; at tt released during the dip: open
+       (signoff/pending, brownout).
+   * - N1
+     - The model measured the comparator's offset at 2.40..2.60 V only: a
+       threshold outside stopped it ("offset against VDD: 2.2506 lies
+       outside 2.4000..2.6000").
+     - B
+     - The offset at 2.10, 2.20, 2.30, 2.40, 2.50 and 3.00 V, coarse then
+       fine (benches/model/measure_offset.spi).
+     - tests/test_model.py (2.12 and 2.98 V given, 2.05 and 3.05 V
+       refused); tests/test_model_offset.py; model_agreement.
+     - Met: model_agreement and model_vth at every corner (signoff run).
+   * - N2
+     - One startup row for both ramps could never stand at a release.
+     - B
+     - The lock splits it into startup_10us (out_of_reach) and startup_1ms.
+     - signoff lock; startup_1ms.
+     - LOCK PASS; startup_1ms met. signoff cannot open the lock's
+       out_of_reach entries as files (signoff/pending).
+   * - N3
+     - A start target set from VREF alone still releases late: the
+       hold-off (104 us at ss_cold) follows REF_OK.
+     - L
+     - The target worked back from the release: REF_OK by about 615 us on
+       the 1 ms ramp at ss_cold; REF_OK's rise and the hold-off recorded
+       with every attempt (doc/failures.md 56).
+     - ramp_release_1ms and startup_1ms at ss_cold.
+     - Met (R11).
 
 Crossings
 ---------
