@@ -85,6 +85,20 @@ def pending_keys(path):
     return keys
 
 
+def row_state(spec, status, runs, is_open):
+    """A row's state: signoff's status, or a stretch row's values against its limits.
+
+    An error (a run that gave no value, a record that could not be read) is
+    said as such, never as a miss or as not run.
+    """
+    if spec.get("stretch"):
+        return ("met" if within(spec, runs) else "missed") + " (stretch)" if runs else "not run"
+    st = {"pass": "met", "fail": "missed", "error": "error"}.get(status, "not run")
+    if st in ("missed", "error") and is_open:
+        st += ", open (signoff/pending)"
+    return st
+
+
 def table(config, run_dir, source, pending=ROOT / "signoff" / "pending"):
     run_dir = pathlib.Path(run_dir)
     values, _ = read_values(run_dir / "spec" / "values.csv")
@@ -96,13 +110,8 @@ def table(config, run_dir, source, pending=ROOT / "signoff" / "pending"):
         name = s["name"]
         per = values.get(name, {})
         cells = [span(per[c]) if c in per else "" for c in CORNERS]
-        if s.get("stretch"):
-            runs = [v for vals in per.values() for v in vals]
-            st = ("met" if within(s, runs) else "missed") + " (stretch)" if runs else "not run"
-        else:
-            st = {"pass": "met", "fail": "missed"}.get(state.get(name), "not run")
-            if st == "missed" and name in is_open:
-                st = "missed, open (signoff/pending)"
+        runs = [v for vals in per.values() for v in vals]
+        st = row_state(s, state.get(name), runs, name in is_open)
         lines.append(f"| {name} | {limit_text(s)} | " + " | ".join(cells) + f" | {st} |")
     lines.append("")
     lines.append(f"Source: {source}.")

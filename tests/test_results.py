@@ -58,3 +58,19 @@ def test_pending_keys(tmp_path):
     p = tmp_path / "pending"
     p.write_text("# comment\nkudmon:spec:startup  reason\nfault_x  reason\nkudmon:faults  reason\n")
     assert results.pending_keys(p) == {"startup"}
+
+
+def test_row_states():
+    row = {"name": "r", "min": 1.0, "max": 2.0}
+    assert results.row_state(row, "pass", [1.5], False) == "met"
+    assert results.row_state(row, "fail", [2.5], False) == "missed"
+    assert results.row_state(row, "fail", [2.5], True) == "missed, open (signoff/pending)"
+    # a run that gave no value is an error, not a row that was never run
+    assert results.row_state(row, "error", [], True) == "error, open (signoff/pending)"
+    assert results.row_state(row, "error", [1.5], False) == "error"
+    assert results.row_state(row, None, [], False) == "not run"
+    stretch = dict(row, stretch=True)
+    assert results.row_state(stretch, "fail", [1.5, 2.5], False) == "missed (stretch)"
+    assert results.row_state(stretch, "fail", [2.5, 1.5], False) == "missed (stretch)"
+    assert results.row_state(stretch, "pass", [1.2, 1.8], False) == "met (stretch)"
+    assert results.row_state(stretch, "pass", [], False) == "not run"

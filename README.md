@@ -66,11 +66,13 @@ reasons, in signoff/pending, which `make test` prints.
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
 | flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
 
-The four planted faults are caught: the hysteresis switch driven by the
+The five planted faults are caught: the hysteresis switch driven by the
 inverse of BAD (hysteresis), one unit segment of R_B shorted
-(function_tt: the core keeps no started state), the trim search's decision
-on the unsynchronised bad (logic_bench), and a missing contact in the core's
-layout (LVS, signoff/ref_core.toml).
+(function_tt: the core keeps no started state), three unit segments of R_G
+shorted (model_vth: the core starts with VREF over 100 mV low, and the
+model's untrimmed threshold falls below 2.30 V), the trim search's decision
+on the unsynchronised bad (logic_bench), and a missing contact on one of
+M_C's four devices in the core's layout (LVS, signoff/ref_core.toml).
 
 signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
@@ -101,7 +103,7 @@ must load without RST_N released.
 
 ## Commands
 
-    make sim     # the main job: the function bench at tt (falling and rising thresholds)
+    make sim     # the main job: draws the core, then the function bench at tt (about 30 s)
     make test    # all of CI: pytest, the layout, signoff run on each configuration, the open list
 
 `signoff` is a tool that this project needs: the sign-off command installed on
@@ -120,6 +122,8 @@ Other targets:
 | make ref-forced | current into a forced VREF at ss -40 C, 30 mismatch samples (one crossing each) |
 | make ref-mc | VREF over 300 mismatch samples at -40, 27 and 105 C, and the trim residual |
 | make ref-refok | REF_OK's trip at tt, ss and ff at -40, 27 and 105 C |
+| make ref-start | the extracted core alone started on a fixed 2.45 V (escape current, node capacitances, times) at ss -40 C, tt and ff 105 C, and on the 1 ms ramp at ss -40 C |
+| make brownout | the whole monitor through brown-outs to 2.0 and 1.5 V and back to 3.3 V at tt, ss_cold and ff_hot (about 8 min at -j 2); BROWNOUT_CORNERS and BROWNOUT_LEVELS choose others |
 | make ref-dead, dr-runs, crossings | the design review's other recorded runs |
 | make model | the model against the whole monitor at tt (the row model_agreement) |
 | make model-records | the model's records: false trips at 2.7 V and the trimmed spread at each corner (runs/model_records.csv) |
@@ -136,11 +140,12 @@ Other targets:
 - layout/: ref_core.py draws the reference core from its netlist with
   klayout.db; render.py draws its picture.
 - benches/: plain ngspice decks on the whole monitor (function, step, droop,
-  droop2, inrange, ramp, startup, idd, threshold), their measures
+  droop2, inrange, ramp, startup, idd, threshold, brownout), their measures
   (measure_*.spi), the shared harness, and the command benches trimmed.py
   (production trim, then the deck at the run's temperature), loop.py
   (ref_core's loop broken at M_C's gate) and model.py (the model's block decks
-  in benches/model/, then the whole monitor). benches/blocks/: one-block decks
+  in benches/model/, then the whole monitor; with --model-only it stops after
+  the block decks, the bench modelvth). benches/blocks/: one-block decks
   for design, run with tools/blocksim.py.
 - kudmon/: trim.py (the production trim), model.py (the threshold's error and
   noise model), spice.py (running the decks).
@@ -148,8 +153,9 @@ Other targets:
   the mixed-signal run (cosim/); logic/datasheet.md is the block's own sheet.
 - runs/: recorded results of runs too long for CI (model_records.csv).
 - tools/: blocksim.py (one block deck at a corner), refruns.py (the reference's
-  mismatch runs), ref_dead.py (the reference held at zero), model_records.py
-  (the model's records).
+  mismatch runs), ref_start.py (the reference's start, node by node),
+  ref_dead.py (the reference held at zero), model_records.py (the model's
+  records).
 - signoff/: the locked limits (copies), the configurations, the open list.
 - doc/: datasheet.md with its plots (plots.py draws them, results.py writes
   its results table from a signoff run), design_review.rst (findings and

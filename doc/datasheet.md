@@ -45,21 +45,22 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 <!-- results: written by doc/results.py; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| vth_fall | 2.45..2.55 V | 2.4824..2.5014 | 2.4723..2.5062 | 2.502..2.5115 | met |
-| vth_fall_mismatch | 2.45..2.55 V | 2.4727..2.5398 | 2.4487..2.5397 | 2.4734..2.5217 | missed, open (signoff/pending) |
-| function_tt | 2.3..2.7 V | 2.528 |  |  | met |
-| function | 2.3..2.7 V | 2.528 | 2.5099 | 2.5505 | met |
-| hysteresis | 35..85 mV | 63.265 | 61.771 | 64.055 | met |
-| assert_delay | <= 500 ns | 273 | 359 | 239 | met |
-| assert_delay_fast | <= 200 ns | 273 | 359 | 239 | missed (stretch) |
-| droop_no_reset | >= 2.07 V | 2.862 | 2.8633 | 2.8482 | met |
-| ramp_held | <= 0.1 | 0.027407..0.029554 | 0.027839..0.047128 | 0.025463..0.04604 | met |
-| ramp_release_10us | -25..180 mV | 707.91 | 126.47 | 985.25 | missed, open (signoff/pending) |
-| ramp_release_1ms | -25..25 mV | 6.88 | 126.51 | 6.522 | missed, open (signoff/pending) |
-| startup | <= 1.0 % | 0.32823..98.823 | 96.511..99.929 | 0.36249..97.943 | missed, open (signoff/pending) |
-| ref_loop | <= 0.5 | 0.0056113 | 0.0046118 | 0.0070047 | met |
-| idd | <= 15 uA | 10.645 |  |  | met |
-| model_agreement | <= 5 mV | 0.294 | 0.6844 | 0.0887 | met |
+| vth_fall | 2.45..2.55 V | 2.5099..2.522 | 2.499..2.5201 | 2.495..2.5087 | met |
+| vth_fall_mismatch | 2.45..2.55 V |  |  |  | error, open (signoff/pending) |
+| function_tt | 2.3..2.7 V | 2.5493 |  |  | met |
+| function | 2.3..2.7 V | 2.5493 | 2.5256 | 2.5803 | met |
+| hysteresis | 35..85 mV | 67.516 | 63.673 | 68.345 | met |
+| assert_delay | <= 500 ns | 313 | 364 | 237 | met |
+| assert_delay_fast | <= 200 ns | 313 | 364 | 237 | missed (stretch) |
+| droop_no_reset | >= 2.07 V | 2.862 | 2.8634 | 2.8482 | met |
+| ramp_held | <= 0.1 | 0.023784..0.027243 | 0.026782..0.047485 | 0.022337..0.023924 | met |
+| ramp_release_10us | -25..180 mV | 982.17 | 1007.5 | 951.03 | error, open (signoff/pending) |
+| ramp_release_1ms | -25..25 mV | 12.38 | 12.713 | 11.148 | met |
+| startup_10us | <= 1.0 % | 98.394 | 96.808 | 90.15 | error, open (signoff/pending) |
+| startup_1ms | <= 1.0 % | 0.72025 | 0.5895 | 0.72291 | met |
+| ref_loop | <= 0.5 | 0.0056192 | 0.0046932 | 0.0068558 | met |
+| idd | <= 15 uA | 10.419 |  |  | met |
+| model_agreement | <= 5 mV | 0.9465 | 0.06328 | 2.13e-05 | met |
 | logic_bench | <= 0 | 0 |  |  | met |
 | logic_reset | <= 0 | 0 |  |  | met |
 | flow_violations | <= 0 | 0 |  |  | met |
@@ -67,8 +68,9 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 | flow_hold_slack | >= 0 ns | 0.1583 |  |  | met |
 | inrange | >= 2.43 V | 2.6991 | 2.7 | 2.6851 | met |
 | droop2 | >= 2.07 V | 2.8624 | 2.8633 | 2.8475 | met |
+| model_vth | 2.3..2.7 V | 2.5463 | 2.5202 | 2.5783 | met |
 
-Source: signoff run signoff/kudmon.toml on commit d64b175 (27.6 min on 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement is the model against that circuit; logic and flow rows from Icarus and OpenROAD.
+Source: signoff run signoff/kudmon.toml on commit a304519 (31 min on 8 cores beside other runs): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
 ## Main curves
@@ -153,16 +155,16 @@ stays there 200 us and rises to 3.3 V in 10 us; code 16, RST_N into
 
 | brown-out to | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.0 V | -4.0 us, REF_OK stays high | -4.2 us, REF_OK stays high | 60.5 us, REF_OK falls |
-| 1.5 V | -201.0 us: released 9 us into the 1.5 V level (Not met) | 154.4 us, REF_OK falls | 62.8 us, REF_OK falls |
+| 2.0 V | -3.5 us, REF_OK stays high | -3.9 us, REF_OK stays high | 60.2 us, REF_OK falls |
+| 1.5 V | -186.9 us: released 23 us into the 1.5 V level (Not met) | 170.5 us, REF_OK falls | 62.7 us, REF_OK falls |
 
 Source: `make brownout` (benches/brownout.sp through `signoff sim` at tt,
 ss_cold and ff_hot, vlow = 2.0 and 1.5 V); reference core extracted from
 build/ref_core.gds, divider, comparator, deglitch and output stage
-schematic. At tt, `make brownout BROWNOUT_CORNERS=tt
-BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8` gives 108.4 us at 1.3 V and 90.4 us
+schematic. On the reference core before its start was made faster (doc/failures.md 56), `make brownout BROWNOUT_CORNERS=tt
+BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8` gave 108.4 us at 1.3 V and 90.4 us
 at 1.8 V (REF_OK falls), and a release during or just after the brown-out
-from 1.4 to 1.7 V (Not met).
+from 1.4 to 1.7 V (Not met); that sweep was not repeated on this core.
 
 ## Production trim
 
@@ -203,8 +205,8 @@ sequence and its results:
 
 ![ref_core layout](ref_core_layout.png)
 
-The reference core (layout/ref_core.py, klayout.db), 241.6 x 303.0 um
-(72,585 um^2), 221 devices: zero DRC errors in the kit's KLayout deck and in
+The reference core (layout/ref_core.py, klayout.db), 239.7 x 302.0 um
+(71,488 um^2 by signoff's LVS), 222 devices: zero DRC errors in the kit's KLayout deck and in
 Magic, LVS match (signoff run signoff/ref_core.toml).
 
 ## Not met
@@ -215,16 +217,15 @@ run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
-| vth_fall_mismatch | 1 of 96 runs outside, 2.4487 V (ss, 105 C) | out of reach of a 5-bit trim: a sample with VREF 11 % low drifts 82 mV from -40 to 105 C, which leaves an 18 mV window for its 27 C threshold, under the 23.6 mV code step (doc/failures.md 52) |
-| ramp_release_10us | up to 985 mV late (ff_hot) | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current, 50..400 us (doc/failures.md 5, 28, 42) |
-| startup | VREF not within 1 % at 2.45 V on the 10 us ramp (every corner) and the 1 ms ramp at ss_cold | the same start: out of reach on the 10 us ramp |
-| ramp_release_1ms | 126 mV late at ss_cold | at ss -40 C the core settles about 0.72 ms into the 1 ms ramp, and the release waits for REF_OK's 100 us hold-off |
-| assert_delay_fast (stretch) | 239..359 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
-| reset held from 1.0 V, after a brown-out (tt) | held 200 us at 1.4, 1.5 or 1.6 V, RST_N is released 8 to 16 us into the level and not pulled low again when VDD returns; after 1.7 V it is released at about 2.1 V on the way up | VREF sags under TAP before REF_OK falls, or lags TAP on the way up while REF_OK stays high, and the comparator then reads a good supply with no hold-off running (doc/failures.md 53) |
+| vth_fall_mismatch | 6 of 96 runs give no figure; the other 90 lie within 2.4652..2.5374 V | the 27 C readings of two samples (VREF 16.6 % low, 13 % high) lie outside the trim range, -14.2..+15.1 % of VREF: the PMOS mirror's spread, sigma(VREF) 5.5 % (make ref-mc, 300 samples, on the core before doc/failures.md 56; 40 samples read 4.13 % before and 4.14 % after), against the plan's 1.5 % (doc/failures.md 42, 52, 56, 57) |
+| ramp_release_10us | 951..1007 mV late, released 79..345 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/failures.md 5, 28, 42, 55, 56) |
+| startup_10us | VREF 90..98 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
+| assert_delay_fast (stretch) | 237..364 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| reset held from 1.0 V, after a brown-out (tt) | held 200 us at 1.5 V, RST_N is released 23 us into the level and not pulled low again when VDD returns (make brownout); on the core before doc/failures.md 56 the same held at 1.4 and 1.6 V, and after 1.7 V RST_N was released at about 2.1 V on the way up | VREF sags under TAP before REF_OK falls, or lags TAP on the way up while REF_OK stays high, and the comparator then reads a good supply with no hold-off running (doc/failures.md 53) |
 
 All but the brown-out row make the release late, never early: on a
 power-up faster than about 1 ms, kudmon keeps RST_N low until its reference
-has started and REF_OK's hold-off has passed, about 160 us after the start
-of a 10 us ramp at tt and up to about 0.7 ms at ss -40 C, whatever VDD has
+has started and REF_OK's hold-off has passed, about 150 us after the start
+of a 10 us ramp at tt and about 350 us at ss -40 C, whatever VDD has
 reached by then. The brown-out row releases early: if your supply can sit
 between 1.4 and 1.7 V, do not rely on RST_N alone in this version.
