@@ -36,48 +36,59 @@ TRIM4..0->| hi-po taps,|
 
 ## Results now
 
-From `signoff run signoff/kudmon.toml` on this tree (27.6 min on 8 cores,
-SIGNOFF OPEN: everything that fails is in signoff/pending): the reference
-core is its extracted layout, the other blocks are schematic; the model row
-compares the model with that circuit; step and droop run with the
-code that the production trim returns for the corner's own 27 C reading. The
-corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and
-ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are listed, with their
-reasons, in signoff/pending, which `make test` prints.
+From `signoff run signoff/kudmon.toml` on commit a304519 (31 min on 8 cores
+beside other runs, SIGNOFF OPEN: everything that fails is in
+signoff/pending): the reference core is its extracted layout, the other
+blocks are schematic; the model rows compare the model with that circuit;
+step and droop run with the code that the production trim returns for the
+corner's own 27 C reading. The corners are tt (3.3 V, 27 C), ss_cold (ss,
+2.7 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 105 C, low R and C). Rows
+not met are listed, with their reasons, in signoff/pending, which `make
+test` prints.
 
 | row (limit) | extracted core, over the corners | state |
 |---|---|---|
-| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.510..2.551 V (tt 2.528 V) | met |
-| hysteresis (35..85 mV) | 61.8..64.1 mV | met |
-| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.472..2.512 V | met |
-| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 2.449..2.540 V, 1 of 96 outside | open: out of reach of the 5-bit step |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 239..359 ns (359 at ss_cold) | met |
-| assert_delay_fast (stretch, 200 ns) | 239..359 ns | missed (stretch) |
+| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.526..2.580 V (tt 2.549 V) | met |
+| hysteresis (35..85 mV) | 63.7..68.3 mV | met |
+| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.495..2.522 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 90 of 96 runs within 2.465..2.537 V; 6 give no figure, their readings outside the trim range | open |
+| assert_delay: 3.3 -> 2.3 V step (500 ns) | 237..364 ns (364 at ss_cold) | met |
+| assert_delay_fast (stretch, 200 ns) | 237..364 ns | missed (stretch) |
 | droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
 | inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
 | droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.848..2.863 V | met |
-| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 0.025..0.047 | met |
-| ramp_release_10us (-25..180 mV) | 126 mV at ss_cold, up to 985 mV (ff_hot) | open: out of reach without a start-up circuit |
-| ramp_release_1ms (-25..25 mV) | 6.5 and 6.9 mV; 126.5 mV at ss_cold | open |
-| startup: VREF within 1 % at 2.45 V (1 %) | 1 ms ramp at tt, ff_hot 0.33, 0.36 %; the rest 96.5..99.9 % | open |
-| ref_loop (0.5) | 0.0046..0.0070 | met |
-| idd: supply current at 3.3 V, tt (15 uA) | 10.6 uA | met |
-| model_agreement: model against transistors, code 16 (5 mV) | 0.09..0.68 mV | met |
+| ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 0.022..0.047 | met |
+| ramp_release_1ms (-25..25 mV) | 11.1..12.7 mV, 3.1..3.5 us after the crossing | met |
+| ramp_release_10us (-25..180 mV) | 951..1007 mV, 79..345 us after the crossing | open: out of reach without a start-up circuit |
+| startup_1ms: VREF within 1 % at 2.45 V (1 %) | 0.59..0.72 % | met |
+| startup_10us (1 %) | 90..98 % | open: out of reach |
+| ref_loop (0.5) | 0.0047..0.0069 | met |
+| idd: supply current at 3.3 V, tt (15 uA) | 10.4 uA | met |
+| model_agreement: model against transistors, code 16 (5 mV) | 0.00002..0.95 mV | met |
+| model_vth, own row: the model's untrimmed threshold, code 16, block decks alone (2.30..2.70 V) | 2.520..2.578 V | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
 | flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
+
+The open rows with out_of_reach in the lock cannot yet stand at a release:
+signoff reads each out_of_reach entry as the path of a record, and the
+lock's entries are sentences (signoff/pending). A brown-out held at 1.4 to
+1.7 V at tt releases RST_N early (make brownout; doc/failures.md 53); it is
+on the open list too.
 
 The five planted faults are caught: the hysteresis switch driven by the
 inverse of BAD (hysteresis), one unit segment of R_B shorted
 (function_tt: the core keeps no started state), three unit segments of R_G
 shorted (model_vth: the core starts with VREF over 100 mV low, and the
-model's untrimmed threshold falls below 2.30 V), the trim search's decision
+model's untrimmed threshold reads 2.220..2.312 V, below 2.30 V at tt and
+ff_hot), the trim search's decision
 on the unsynchronised bad (logic_bench), and a missing contact on one of
 M_C's four devices in the core's layout (LVS, signoff/ref_core.toml).
 
-signoff/ref_core.toml judges the drawn core alone: zero DRC errors in the
-kit's KLayout deck and in Magic, an LVS match (221 devices), ref_loop
-0.0046..0.0070 on the extracted core, and the planted missing-contact fault
-caught by LVS; area 72,585 um^2 (doc/ref_core_layout.png).
+signoff/ref_core.toml judges the drawn core alone (`signoff run
+signoff/ref_core.toml`, SIGNOFF PASS): zero DRC errors in the kit's KLayout
+deck and in Magic, an LVS match (222 devices), ref_loop 0.0047..0.0069 on
+the extracted core, and the planted missing-contact fault caught by LVS;
+area 72,380 um^2 (doc/ref_core_layout.png).
 
 The numbers in these tables come from that run (doc/datasheet.md has them
 at each corner); a later `make test` prints fresh ones. The design review's

@@ -206,7 +206,7 @@ sequence and its results:
 ![ref_core layout](ref_core_layout.png)
 
 The reference core (layout/ref_core.py, klayout.db), 239.7 x 302.0 um
-(71,488 um^2 by signoff's LVS), 222 devices: zero DRC errors in the kit's KLayout deck and in
+(72,380 um^2 by signoff's LVS), 222 devices: zero DRC errors in the kit's KLayout deck and in
 Magic, LVS match (signoff run signoff/ref_core.toml).
 
 ## Not met
