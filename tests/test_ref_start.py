@@ -72,3 +72,10 @@ def test_charge_of_an_empty_window_fails():
     rows = [[k * 1e-6, 1e-9] for k in range(10)]
     with pytest.raises(rs.refruns.RunError):
         rs.charge(rows, 1, 50e-6, 60e-6)
+
+
+def test_loads_drop_the_core_and_join_ref_ok():
+    text = rs.loads()
+    assert "xref" not in text.lower()
+    assert "vrefok ref_ok refok 0" in text
+    assert "xlc ibc ibc vdd vdd" in text

@@ -18,13 +18,16 @@ GROUPS = (("gate line pg+pc", ("pg", "pc")), ("vg", ("vg",)), ("s1", ("s1",)),
           ("vref", ("vref",)), ("d1", ("d1",)))
 FORCED = ("pg", "pc", "vg", "s1", "vref", "d1", "d2")
 BUILD = ROOT / "build" / "refstart"
-# next stages, as in benches/blocks/ref_core_loads.spi
-LOADS = """\
-xlc ibc ibc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xld ibd ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlop okb ref_ok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlon okb ref_ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-"""
+LOADS = ROOT / "benches" / "blocks" / "ref_core_loads.spi"
+
+
+def loads():
+    """The block benches' next stages, without their ref_core instance; REF_OK's
+    node joined to the flattened cell's port."""
+    lines = [l for l in LOADS.read_text().split("\n") if not l.lower().startswith("xref ")]
+    if len(lines) == len(LOADS.read_text().split("\n")):
+        raise refruns.RunError(f"{LOADS.name} has no ref_core instance 'xref'")
+    return "\n".join(lines) + "\nvrefok ref_ok refok 0\n"
 
 
 def flatten(text):
@@ -103,7 +106,7 @@ def run(corner, temp, vdd, cell, tend, tag, ramp=None):
     folder = BUILD / f"{corner['name']}{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     imc = id_vector(devices(body, "pc", "vref"))
-    head = refruns.header(corner, temp, vdd, 0) + body + LOADS
+    head = refruns.header(corner, temp, vdd, 0) + body + loads()
 
     # escape current: VREF and VG held at 0 V
     dc = head + f"""vdd vdd 0 {vdd}
@@ -157,17 +160,20 @@ print vend t10_us t99_us t_ok_us vdd99
         r = min(rows, key=lambda r: abs(r[0] - t))
         return {n: r[c] for n, c in cols.items()}
 
-    zero = at(30e-6)
+    # the zero state: 30 us in, or halfway from the step's end to t10 on a fast start
+    t_zero = min(30e-6, (10e-6 + g["t10_us"] * 1e-6) / 2)
+    zero = at(t_zero)
     gain = at(g["t10_us"] * 1e-6)
     final = rows[-1]
     final = {n: final[c] for n, c in cols.items()}
 
-    # escape charge: M_C's current integrated from 30 us to the 10 % point
-    q_esc = charge(rows, cols["imc"], 30e-6, g["t10_us"] * 1e-6)
+    # escape charge: M_C's current integrated from the zero state to the 10 % point
+    q_esc = charge(rows, cols["imc"], t_zero, g["t10_us"] * 1e-6)
     want = [f"c_{key(n)}_ff" for n, _ in GROUPS]
-    c = {"zero": capacitances(head, vdd, zero, folder / "ac_zero", want),
-         "gain": capacitances(head, vdd, gain, folder / "ac_gain", want)}
-    return body, f, g, zero, gain, final, c, want, q_esc
+    # on a ramp the zero state lies at a supply near 0 V: no capacitance read there
+    c = None if ramp else {"zero": capacitances(head, vdd, zero, folder / "ac_zero", want),
+                           "gain": capacitances(head, vdd, gain, folder / "ac_gain", want)}
+    return body, f, g, zero, gain, final, c, want, q_esc, t_zero
 
 
 def main():
@@ -187,7 +193,7 @@ def main():
         sys.exit(f"ref_start: no netlist {cell} (the extracted core: make layout, then "
                  "signoff extract signoff/ref_core.toml ref_core)")
     try:
-        body, f, g, zero, gain, final, c, want, q_esc = run(corner, temp, a.vdd, cell, a.tend, a.tag,
+        body, f, g, zero, gain, final, c, want, q_esc, t_zero = run(corner, temp, a.vdd, cell, a.tend, a.tag,
                                                              a.ramp)
     except (refruns.RunError, ValueError) as e:
         sys.exit(f"ref_start: {e}")
@@ -197,12 +203,15 @@ def main():
     print(f"i_esc_na = {f['i_esc_na']:.4g}")
     print(f"  (VREF = VG = 0 held: S1 {f['s1_mv']:.3g} mV, D1 {f['d1_mv']:.4g} mV, "
           f"VSG of the gate line {f['pg_vsg']:.3f} V)")
-    print(f"i_mc_slew_na = {zero['imc'] * 1e9:.4g}  (M_C's current 30 us in)")
-    print(f"q_esc_pc = {q_esc * 1e12:.4g}  (M_C's charge from 30 us to the 10 % point)")
     print(f"t10_us = {g['t10_us']:.1f}")
     print(f"t99_us = {g['t99_us']:.1f}  (VDD {g['vdd99']:.3f} V)")
     print(f"t_ok_us = {g['t_ok_us']:.1f}")
-    print("node group        C at 30 us  at t10   C wire    V at 30 us  at t10   final")
+    if c is None:
+        return 0
+    print(f"t_zero_us = {t_zero * 1e6:.1f}  (the zero state read below)")
+    print(f"i_mc_slew_na = {zero['imc'] * 1e9:.4g}  (M_C's current at the zero state)")
+    print(f"q_esc_pc = {q_esc * 1e12:.4g}  (M_C's charge from the zero state to the 10 % point)")
+    print("node group        C at t_zero at t10   C wire    V at t_zero at t10   final")
     for (name, group), w in zip(GROUPS, want):
         n = group[0]
         print(f"{name:16s} {c['zero'][w]:8.1f} fF {c['gain'][w]:7.1f} fF {wire_caps(body, group) * 1e15:6.1f} fF"
