@@ -116,13 +116,13 @@ with mismatch, noise from .noise at 2.7 V):
 
 | corner | T | sigma after trim | 3.5 sigma | drift from 27 C | false trips a year (log10) | margin at 2.7 V |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 10.1 mV | 35.4 mV | +0.3 mV | | |
-| tt | 105 C | 10.0 mV | 35.1 mV | -20.0 mV | | |
-| tt | 27 C | | | | -5913 | 72.7 mV, 165 sigma |
-| ss_cold | -40 C | 10.4 mV | 36.5 mV | +6.7 mV | -8718 | 72.0 mV, 200 sigma |
-| ss_cold | 105 C | 10.4 mV | 36.3 mV | -27.7 mV | | |
-| ff_hot | -40 C | 9.9 mV | 34.6 mV | -7.8 mV | | |
-| ff_hot | 105 C | 9.8 mV | 34.4 mV | -10.2 mV | -4053 | 73.4 mV, 137 sigma |
+| tt | -40 C | 10.1 mV | 35.5 mV | -5.8 mV | | |
+| tt | 105 C | 9.9 mV | 34.7 mV | -11.0 mV | | |
+| tt | 27 C | | | | -10410 | 73.4 mV, 219 sigma |
+| ss_cold | -40 C | 10.5 mV | 36.8 mV | +0.5 mV | -15070 | 72.7 mV, 264 sigma |
+| ss_cold | 105 C | 10.3 mV | 35.9 mV | -18.4 mV | | |
+| ff_hot | -40 C | 9.9 mV | 34.5 mV | -13.8 mV | | |
+| ff_hot | 105 C | 9.7 mV | 33.9 mV | -1.5 mV | -7176 | 74.0 mV, 182 sigma |
 
 The false-trip rate is an estimate from .noise (ngspice has no periodic
 noise analysis and its devices are silent in transient): the noise at TAP
@@ -180,9 +180,9 @@ You trim each part once, at 27 C:
 3. Program the pins (bit 4 inverted).
 
 The aim lies 10 mV above 2.50 V on purpose. The threshold drifts from 27 C
-with the reference's curvature: 10..28 mV down at 105 C and -8..+7 mV at
--40 C over the corners (model records, runs/model_records.csv), so a 27 C
-aim 10 mV high centres the drift. What the trim leaves is that drift, the
+with the reference's curvature: 1.5..18.4 mV down at 105 C and -13.8..+0.5
+mV at -40 C over the corners (model records, runs/model_records.csv, on the
+current core), so a 27 C aim 10 mV high centres the drift. What the trim leaves is that drift, the
 mismatch part of it (a PTAT-shaped residual, dV (T - T0)/T0 of the error
 trimmed), and the rounding to a code step (0.94 %, about 24 mV).
 
