@@ -7,10 +7,10 @@ let t_end = @vtend[dc]
 let t_pre = t_ev - 1e-7
 meas tran rst_pre find v(rh) at=$&t_pre
 meas tran t_assert when v(rt)=0 fall=1 from=$&t_ev
-* released again: RST_N above VDD/10 anywhere after the assertion
-* (from 1 ns after the crossing, which is itself at exactly 0)
-let t_held = t_assert + 1e-9
-meas tran rt_after max v(rt) from=$&t_held to=$&t_end
+* released again: RST_N above VDD/10 at any point after the assertion
+* (meas max with from= also took in the point before from, above VDD/10
+* when the step spans the crossing; the points up to it are masked here)
+let rt_after = vecmax(v(rt) - 10*(time le t_assert))
 if rst_pre > 0
   if rt_after < 0
     let assert_ns = (t_assert - t_ev)*1e9

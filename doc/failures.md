@@ -371,7 +371,7 @@ command's single-bench run on the schematic.
 ## Brown-out
 
 53. **Reset released during a brown-out held at 1.4..1.6 V, and early after
-    1.7 V (tt; make brownout, open).** VDD goes from 3.3 V down to the level
+    1.7 V (tt; make brownout; cause and fix in 59).** VDD goes from 3.3 V down to the level
     in 10 us, stays 200 us, and comes back. At 1.5 V the core loses
     headroom: VREF sags from 0.96 V to under TAP (0.70 V) 8.4 us into the
     level, while REF_OK is still high; REF_OK falls 2.2 us later. In between,
@@ -477,3 +477,35 @@ command's single-bench run on the schematic.
     integration read 0.090, steps of at most 25 or 20 ns 0.024 (at 2.0 and
     2.4 times the run time), trtol = 1 0.024 at the same time. Fix: the
     ramp deck runs with trtol = 1.
+59. **The cause of 53: REF_OK's headroom test passed at 1.5 and 1.6 V (tt;
+    make brownout).** At 1.5 V the mirror runs at 69 % of its settled
+    current; OK1, at 1.36 V, is clipped by only 3 %, so its tap (0.91 V)
+    stays above OK2 (0.83 V) and the test passes. Only MN_V's VREF level
+    (about 0.72 V at tt) is left, and that is where VREF meets TAP. DC sweep
+    down (block, tt, 27 C): REF_OK low from 1.90 to 1.62 V and high again
+    below, with VREF at 0.77 V: with R_OK all PTAT, the falling mirror
+    current lowers OK2 as fast as the supply clips OK1. Over temperature the
+    test fell at 1.59 V at -40 C (VREF 21 % low) and at 2.29 V at 105 C,
+    while the core's own limit moves only from 1.73 to 1.90 V. Fix: each
+    replica load on a 5 V NMOS diode (4 x 2/8), R_OK 26 segments with the
+    tap 10 up, R_OK2 8 segments: OK1's leg then needs a threshold under a
+    PTAT drop, as the core's diode leg does, and once clipped its tap falls
+    under OK2 at every lower supply. REF_OK now falls at 1.81..2.31 V over
+    the nine points of tt/ss/ff at -40/27/105 C, 0.07..0.38 V above the
+    supply where VREF is 1 % low, and stays low to 1.0 V (schematic block
+    sweep). make brownout: tt 1.3..2.0 V released 90..109 us after VDD is
+    back, REF_OK falling every time; ss_cold 170.4 us at 1.5 V, -3.9 us at
+    2.0 V (REF_OK stays high; released near the rising threshold); ff_hot
+    63.2 and 61.6 us. signoff sim ramp, inrange, droop2, step at every
+    corner: ramp_release_1ms 12.6, 12.9, 11.4 mV; inrange 2.685..2.700 V;
+    droop2 2.848..2.863 V; assert_delay 282, 392, 251 ns (the ss_cold figure
+    28 ns slower: the redrawn core sags 2 mV more on the step). make
+    ref-refok: REF_OK rises at 1.79..2.31 V, below 2.45 V at all nine
+    points; t_ok on the 1 ms ramp at ss -40 C 555.9 us (extracted core
+    alone). Not run on it: a mismatch run of the new test.
+60. **The step deck read a release after a clean assertion (bench).** With
+    the redrawn core the step at tt gave no figure: `meas max ... from=`
+    took in the point before `from`, RST_N 4 ns before its crossing, when
+    one step spanned the crossing. Fix: the maximum of RST_N - VDD/10 over
+    the points after the assertion only (the points up to it masked); the
+    deck ends at t_end, so the window's end is unchanged.
