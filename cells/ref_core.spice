@@ -185,13 +185,9 @@ xmbd1 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xmbd2 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbd3 ibd nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* REF_OK: replica legs, each on a diode
-* A 5 V NMOS diode under each load gives the headroom test a threshold
-* under a PTAT drop, as the core's diode leg has (VSG3 + I R_C + V_S1), so
-* OK1 clips 0.07..0.38 V above the supply where VREF falls 1 % at all nine
-* points. R_OK alone clipped 0.7 V apart from -40 to 105 C, and below 1.6 V
-* at tt the mirror's falling current let the tap pass OK2 again.
-* R_OK, 26 segments of the R_G unit
+* REF_OK: replica leg into R_OK
+* R_OK, 39 segments of the R_G unit: OK1 settles near 1.9 V at tt, above
+* VREF, so the replica needs more headroom than VREF's own leg.
 xro1 ok1 o1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro2 o1 o2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro3 o2 o3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -217,16 +213,24 @@ xro22 o21 o22 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro23 o22 o23 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro24 o23 o24 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro25 o24 o25 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xro26 o25 od1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-* OK1's diode, 4 x 2/8
-xmdoa od1 od1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdob od1 od1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdoc od1 od1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdod od1 od1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R_OK2, 8 segments on a like diode
-* With headroom the tap, 10 segments up, stands 2 segments' drop above OK2.
-* Once OK1 clips its current falls and the tap with it, and at any lower
-* supply the tap stays under OK2.
+xro26 o25 o26 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro27 o26 o27 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro28 o27 o28 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro29 o28 o29 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro30 o29 o30 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro31 o30 o31 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro32 o31 o32 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro33 o32 o33 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro34 o33 o34 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro35 o34 o35 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro36 o35 o36 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro37 o36 o37 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro38 o37 o38 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xro39 o38 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* R_OK2, 23 segments (0.6 R_OK)
+* With headroom OK1's tap at 26 of 39 segments sits 13 % above OK2; as VDD
+* falls OK1, the higher node, clips first and OK2 overtakes the tap, at a
+* supply that rises with temperature, as the core's own limit does.
 xrq1 ok2 q1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -234,14 +238,24 @@ xrq4 q3 q4 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq5 q4 q5 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq6 q5 q6 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq7 q6 q7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrq8 q7 od2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-* OK2's diode
-xmdqa od2 od2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdqb od2 od2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdqc od2 od2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdqd od2 od2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrq8 q7 q8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq9 q8 q9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq10 q9 q10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq11 q10 q11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq12 q11 q12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq13 q12 q13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq14 q13 q14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq15 q14 q15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq16 q15 q16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq17 q16 q17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq18 q17 q18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq19 q18 q19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq20 q19 q20 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq21 q20 q21 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq22 q21 q22 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrq23 q22 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * tap of OK1 > OK2: NMOS pair, tail from the bias line (4 units, I_N1)
-xmda na o16 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmda na o13 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb ncp ok2 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct1 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct2 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -426,10 +426,12 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        table. The deck found an early release at tt for dips held at 1.4
        to 1.7 V (doc/failures.md 53).
      - make brownout; tests/test_measures.py (brown-out cases).
-     - Met after REF_OK's loads went on diodes (doc/failures.md 59): at tt
-       dips held at 1.3..2.0 V release 90..109 us after VDD is back, REF_OK
-       falling every time; ss_cold 170.4 us (1.5 V) and -3.9 us (2.0 V,
-       REF_OK stays high); ff_hot 63.2 and 61.6 us (make brownout).
+     - 2.0 V: released 4 us before VDD is back at tt and ss_cold (REF_OK
+       stays high), 60.5 us after it at ff_hot. 1.5 V: 154 and 63 us at
+       ss_cold and ff_hot; at tt released during the dip: open
+       (signoff/pending, brownout). The cause is REF_OK's headroom test;
+       a cure with its loads on diodes held a mismatch sample in reset at
+       ss -40 C and was withdrawn (doc/failures.md 59).
    * - N1
      - The model measured the comparator's offset at 2.40..2.60 V only: a
        threshold outside stopped it ("offset against VDD: 2.2506 lies

@@ -71,15 +71,9 @@ test` prints.
 
 The open rows with out_of_reach in the lock cannot yet stand at a release:
 signoff reads each out_of_reach entry as the path of a record, and the
-lock's entries are sentences (signoff/pending).
-
-After that run, REF_OK's replica loads were put on diodes, so that REF_OK
-falls before VREF can sag under TAP in a brown-out (doc/failures.md 53,
-59). Checked with `signoff sim` on ramp, inrange, droop2 and step at every
-corner: assert_delay 282, 392, 251 ns at tt, ss_cold, ff_hot;
-ramp_release_1ms 12.6, 12.9, 11.4 mV; inrange and droop2 unchanged.
-`make brownout`: every dip held at 1.3 to 2.0 V at tt, and at 1.5 and
-2.0 V at ss_cold and ff_hot, releases RST_N only after VDD is back.
+lock's entries are sentences (signoff/pending). A brown-out held at 1.4 to
+1.7 V at tt releases RST_N early (make brownout; doc/failures.md 53); it is
+on the open list too.
 
 The five planted faults are caught: the hysteresis switch driven by the
 inverse of BAD (hysteresis), one unit segment of R_B shorted
@@ -92,9 +86,9 @@ M_C's four devices in the core's layout (LVS, signoff/ref_core.toml).
 
 signoff/ref_core.toml judges the drawn core alone (`signoff run
 signoff/ref_core.toml`, SIGNOFF PASS): zero DRC errors in the kit's KLayout
-deck and in Magic, an LVS match (202 devices), ref_loop 0.0047..0.0069 on
+deck and in Magic, an LVS match (222 devices), ref_loop 0.0047..0.0069 on
 the extracted core, and the planted missing-contact fault caught by LVS;
-area 67,322 um^2 (doc/ref_core_layout.png).
+area 72,380 um^2 (doc/ref_core_layout.png).
 
 The numbers in these tables come from that run (doc/datasheet.md has them
 at each corner); a later `make test` prints fresh ones. The design review's

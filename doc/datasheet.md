@@ -73,12 +73,6 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 Source: signoff run signoff/kudmon.toml on commit a304519 (31 min on 8 cores beside other runs): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
-The table is from the run of a304519. The change after it, REF_OK's loads
-on diodes (doc/failures.md 59), was checked with `signoff sim` on ramp,
-inrange, droop2 and step at every corner: assert_delay 282, 392, 251 ns
-(tt, ss_cold, ff_hot), ramp_release_1ms 12.6, 12.9, 11.4 mV, inrange and
-droop2 as above; the CI run of the final tree prints fresh figures.
-
 ## Main curves
 
 Each plot is drawn by doc/plots.py (`make plots`) from runs that it makes
@@ -162,19 +156,16 @@ stays there 200 us and rises to 3.3 V in 10 us; code 16, RST_N into
 
 | brown-out to | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.0 V | 89.7 us, REF_OK falls | -3.9 us, REF_OK stays high | 61.6 us, REF_OK falls |
-| 1.5 V | 99.5 us, REF_OK falls | 170.4 us, REF_OK falls | 63.2 us, REF_OK falls |
+| 2.0 V | -3.5 us, REF_OK stays high | -3.9 us, REF_OK stays high | 60.2 us, REF_OK falls |
+| 1.5 V | -186.9 us: released 23 us into the 1.5 V level (Not met) | 170.5 us, REF_OK falls | 62.7 us, REF_OK falls |
 
-At tt, dips held at 1.3, 1.4, 1.6, 1.7 and 1.8 V give 109.1, 104.9, 91.1,
-91.2 and 91.0 us, REF_OK falling every time.
-
-Source: `make brownout` (benches/brownout.sp through `signoff sim`, vlow =
-2.0 and 1.5 V; `BROWNOUT_CORNERS=tt BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8`
-for the levels at tt) on the current core, whose REF_OK loads sit on
-diodes (doc/failures.md 59); reference core extracted from
+Source: `make brownout` (benches/brownout.sp through `signoff sim` at tt,
+ss_cold and ff_hot, vlow = 2.0 and 1.5 V); reference core extracted from
 build/ref_core.gds, divider, comparator, deglitch and output stage
-schematic. Before that change a dip held at 1.4 to 1.7 V at tt released
-RST_N early (doc/failures.md 53).
+schematic. On the reference core before its start was made faster (doc/failures.md 56), `make brownout BROWNOUT_CORNERS=tt
+BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8` gave 108.4 us at 1.3 V and 90.4 us
+at 1.8 V (REF_OK falls), and a release during or just after the brown-out
+from 1.4 to 1.7 V (Not met); that sweep was not repeated on this core.
 
 ## Production trim
 
@@ -215,14 +206,15 @@ sequence and its results:
 
 ![ref_core layout](ref_core_layout.png)
 
-The reference core (layout/ref_core.py, klayout.db), 220.4 x 305.5 um
-(67,322 um^2 by signoff's LVS), 202 devices: zero DRC errors in the kit's KLayout deck and in
+The reference core (layout/ref_core.py, klayout.db), 239.7 x 302.0 um
+(72,380 um^2 by signoff's LVS), 222 devices: zero DRC errors in the kit's KLayout deck and in
 Magic, LVS match (signoff run signoff/ref_core.toml).
 
 ## Not met
 
 What the specification asks and this version does not meet, from
-signoff/pending, which `make test` prints:
+signoff/pending, which `make test` prints, and from the recorded brown-out
+run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
@@ -230,9 +222,11 @@ signoff/pending, which `make test` prints:
 | ramp_release_10us | 951..1007 mV late, released 79..345 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/failures.md 5, 28, 42, 55, 56) |
 | startup_10us | VREF 90..98 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
 | assert_delay_fast (stretch) | 237..364 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| reset held from 1.0 V, after a brown-out (tt) | held 200 us at 1.5 V, RST_N is released 23 us into the level and not pulled low again when VDD returns (make brownout); on the core before doc/failures.md 56 the same held at 1.4 and 1.6 V, and after 1.7 V RST_N was released at about 2.1 V on the way up | VREF sags under TAP before REF_OK falls, or lags TAP on the way up while REF_OK stays high, and the comparator then reads a good supply with no hold-off running (doc/failures.md 53; a cure is in 59, withdrawn) |
 
-These make the release late, never early: on a
+All but the brown-out row make the release late, never early: on a
 power-up faster than about 1 ms, kudmon keeps RST_N low until its reference
 has started and REF_OK's hold-off has passed, about 150 us after the start
 of a 10 us ramp at tt and about 350 us at ss -40 C, whatever VDD has
-reached by then.
+reached by then. The brown-out row releases early: if your supply can sit
+between 1.4 and 1.7 V, do not rely on RST_N alone in this version.

@@ -371,7 +371,7 @@ command's single-bench run on the schematic.
 ## Brown-out
 
 53. **Reset released during a brown-out held at 1.4..1.6 V, and early after
-    1.7 V (tt; make brownout; cause and fix in 59).** VDD goes from 3.3 V down to the level
+    1.7 V (tt; make brownout; open, cause and a withdrawn cure in 59).** VDD goes from 3.3 V down to the level
     in 10 us, stays 200 us, and comes back. At 1.5 V the core loses
     headroom: VREF sags from 0.96 V to under TAP (0.70 V) 8.4 us into the
     level, while REF_OK is still high; REF_OK falls 2.2 us later. In between,
@@ -478,7 +478,7 @@ command's single-bench run on the schematic.
     2.4 times the run time), trtol = 1 0.024 at the same time. Fix: the
     ramp deck runs with trtol = 1.
 59. **The cause of 53: REF_OK's headroom test passed at 1.5 and 1.6 V (tt;
-    make brownout).** At 1.5 V the mirror runs at 69 % of its settled
+    make brownout; the cure withdrawn, open).** At 1.5 V the mirror runs at 69 % of its settled
     current; OK1, at 1.36 V, is clipped by only 3 %, so its tap (0.91 V)
     stays above OK2 (0.83 V) and the test passes. Only MN_V's VREF level
     (about 0.72 V at tt) is left, and that is where VREF meets TAP. DC sweep
@@ -502,9 +502,19 @@ command's single-bench run on the schematic.
     28 ns slower: the redrawn core sags 2 mV more on the step). make
     ref-refok: REF_OK rises at 1.79..2.31 V, below 2.45 V at all nine
     points; t_ok on the 1 ms ramp at ss -40 C 555.9 us (extracted core
-    alone). Not run on it: a mismatch run of the new test.
+    alone). Withdrawn after the CI run of that tree (clean clone, fe668de):
+    in vth_fall_mismatch, ss_cold at -40 C, sample 16 (VREF 1.051 V, 13 %
+    low) kept REF_OK at 0.01 V from the start to the end of the deck, so
+    RST_N was never released and the threshold deck found no falling
+    crossing; its 27 C reading had passed. The diodes' threshold and the
+    lower replica current of a low-VREF sample leave the cold test no
+    margin: the DC margin at the cold points was already the thinnest,
+    0.07..0.08 V, on the nominal core. A part held in reset when cold is
+    no cure for a brown-out; the core went back to its resistor loads. What
+    a cure must also show: make ref-refok with mismatch at ss -40 C, a
+    VREF 15 % low sample rising.
 60. **The step deck read a release after a clean assertion (bench).** With
-    the redrawn core the step at tt gave no figure: `meas max ... from=`
+    the core of 59 the step at tt gave no figure: `meas max ... from=`
     took in the point before `from`, RST_N 4 ns before its crossing, when
     one step spanned the crossing. Fix: the maximum of RST_N - VDD/10 over
     the points after the assertion only (the points up to it masked); the
