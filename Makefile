@@ -24,7 +24,7 @@ pending:
 	@echo "== signoff/pending: what is not built or not met yet"
 	@cat signoff/pending
 
-# Regenerate the divider netlist and its ratio table (committed outputs).
+# Regenerate the divider netlist, its ratio table and the trim search's LOW_TOP (committed outputs).
 netlists:
 	$(PYTHON) cells/divider.py
 

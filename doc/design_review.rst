@@ -7,7 +7,7 @@ while building the first cut (K1..K3), the cases of a second reading of the
 plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
 review of the third version of the plan (V1..V5), the findings of the
 model and logic landing (M1..M5) and the review of the corners, layout,
-model and logic landings and of the next work (R11..R14, N1..N3) follow in
+model and logic landings and of the next work (R11..R14, N1..N3, N9) follow in
 the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
@@ -266,12 +266,12 @@ run outside CI.
      - The trim search depends on its history.
      - B
      - Every trial from BAD = 0: code 0 before each approximation trial,
-       and codes 0..3 tried first, upward (code 0 cannot clear a BAD that
-       they set: doc/failures.md 51); VDD half a step below 2.50 V; the
-       bench's model has the hysteresis.
-     - logic.failures: 281 cases, crossings at c + 0.05 and c + 0.95 with
-       -5/0/+5 mV offsets, noise near a step in both orders; the planted
-       unsynchronised-bad fault.
+       and codes 0..LOW_TOP (3) tried first, upward (code 0 cannot clear a
+       BAD that they set: doc/failures.md 51, N9); VDD half a step below
+       2.50 V; the bench's model has the hysteresis.
+     - logic.failures: 312 cases, crossings at c + 0.05 and c + 0.95 with
+       -5/0/+5 mV offsets, noise near a step in both orders, VDD just above
+       each code; the planted unsynchronised-bad fault.
      - Met: 0 failures, 0 unknown outputs (signoff sim logic); the fault
        gives 126 failures. On the transistor monitor at tt (make
        logic-cosim, d_cosim, schematic blocks): code 15, threshold 2.5045 V.
@@ -364,8 +364,8 @@ Review of the model and logic landing (M1 to M5)
      - 1 of 96 outside, 2.4487..2.5398 V (signoff run); the one left is
        out of reach of the 5-bit step (doc/failures.md 52).
 
-Review of the corners, layout, model and logic landings, and of the next work (R11 to R14, N1 to N3)
-----------------------------------------------------------------------------------------------------
+Review of the corners, layout, model and logic landings, and of the next work (R11 to R14, N1 to N3, N9)
+--------------------------------------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -458,6 +458,20 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        with every attempt (doc/failures.md 56).
      - ramp_release_1ms and startup_1ms at ss_cold.
      - Met (R11).
+   * - N9
+     - A narrower trim range breaks the trim search: LOW_TOP = 3 was sized
+       for code 0's hysteresis of 2.1 steps; +-10 % makes it 3.4 steps and
+       +-8 % 4.1, and answers of 4 and 5 come back wrong.
+     - L
+     - LOW_TOP from the ratio table: the highest answer a with r_fall(a - 1)
+       > r_rise(0) (kudmon.trim.low_top), which cells/divider.py types into
+       logic/trim_table_pkg.sv; the bench refuses a package that disagrees
+       with the table, and its cases put VDD 0.05 step above each code's
+       threshold, where code 0 clears least.
+     - logic_bench; tests/test_trim.py, tests/test_logic.py.
+     - Met: LOW_TOP 3, 0 failures (logic_bench). Copies of the divider at
+       +10.1..-9.4 % and +8.4..-7.9 %: LOW_TOP 4 and 5, 0 failures; with
+       LOW_TOP held at 3 they give 3 and 33 failures.
 
 Crossings
 ---------

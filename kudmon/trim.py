@@ -29,6 +29,7 @@ TABLE = pathlib.Path(__file__).resolve().parent / "divider_ratios.csv"
 TARGET_V = 2.50
 AIM_V = 2.51
 CODE_NOMINAL = 16
+CODE_SAFE = 0
 N_CODES = 32
 COLUMNS = ["code", "pins", "r_fall", "r_rise"]
 
@@ -119,6 +120,21 @@ def trim_code(v_read, table=TABLE, target=AIM_V):
             f"reading {v_read:.4f} V is out of the trim range: codes 0..{N_CODES - 1} give "
             f"{vth[0]:.4f}..{vth[-1]:.4f} V, {target:.3f} V is more than half a step outside")
     return min(range(N_CODES), key=lambda c: (abs(vth[c] - target), c))
+
+
+def low_top(table=TABLE):
+    """Highest answer that logic/trim_search.sv must try upward before its safe code.
+
+    Between its approximation trials the search returns to the safe code 0,
+    where a BAD set by a trial clears only if VDD lies above code 0's rising
+    threshold, VREF / r_rise(0).  A part whose answer is a holds VDD at or
+    above code a - 1's falling threshold, VREF / r_fall(a - 1), and no
+    higher than code a's, so its BAD surely clears when r_fall(a - 1) <=
+    r_rise(0).  The answers where that fails are tried first: LOW_TOP is the
+    highest of them.  TrimError if the table is missing or garbled.
+    """
+    r_fall, r_rise = load_ratios(table)
+    return max(a for a in range(1, N_CODES) if r_fall[a - 1] > r_rise[CODE_SAFE])
 
 
 def main(argv=None):

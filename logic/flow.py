@@ -11,6 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "logic" / "trim_search.sv"
+PKG = ROOT / "logic" / "trim_table_pkg.sv"
 SDC = ROOT / "logic" / "flow" / "trim_search.sdc"
 DESIGN = "trim_search"
 FLOW_TIMEOUT_S = 3600
@@ -24,7 +25,7 @@ CONFIG = """\
 export DESIGN_NAME = {design}
 export DESIGN_NICKNAME = {design}
 export PLATFORM = sky130hd
-export VERILOG_FILES = {rtl}
+export VERILOG_FILES = {pkg} {rtl}
 export SDC_FILE = {sdc}
 
 # floorplan
@@ -175,8 +176,8 @@ def main():
         sdc = work / "constraint.sdc"
         shutil.copyfile(SDC, sdc)
         config = work / "config.mk"
-        config.write_text(CONFIG.format(design=DESIGN, rtl=RTL, sdc=sdc, slow=libs["slow"],
-                                        fast=libs["fast"]))
+        config.write_text(CONFIG.format(design=DESIGN, pkg=PKG, rtl=RTL, sdc=sdc,
+                                        slow=libs["slow"], fast=libs["fast"]))
         flow_home = pathlib.Path(os.environ["FLOW_HOME"])
         run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}",
              f"WORK_HOME={work}", f"FLOW_HOME={flow_home}"], work, work / "flow.log",

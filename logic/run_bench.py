@@ -7,7 +7,11 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kudmon import trim  # noqa: E402
+
 LOGIC = ROOT / "logic"
+PKG = LOGIC / "trim_table_pkg.sv"
 RTL = LOGIC / "trim_search.sv"
 CASES = LOGIC / "tb" / "cases.txt"
 TIMEOUT_S = 600
@@ -32,6 +36,34 @@ def parse_count(text, name):
     if not m:
         raise BenchError(f"garbled figure: {lines[0].strip()!r}")
     return int(m.group(1))
+
+
+def package_low_top(text):
+    """LOW_TOP as logic/trim_table_pkg.sv sets it; BenchError if missing, repeated or garbled."""
+    lines = [l for l in text.splitlines() if re.match(r"^\s*localparam\b.*\bLOW_TOP\b", l)]
+    if len(lines) != 1:
+        raise BenchError(f"{len(lines)} lines 'localparam int LOW_TOP = N;', expected one")
+    m = re.match(r"^\s*localparam\s+int\s+LOW_TOP\s*=\s*(\d+)\s*;\s*$", lines[0])
+    if not m:
+        raise BenchError(f"garbled LOW_TOP: {lines[0].strip()!r}")
+    return int(m.group(1))
+
+
+def check_package(pkg=PKG, table=trim.TABLE):
+    """The package's LOW_TOP must be the one that the ratio table gives now."""
+    try:
+        text = pathlib.Path(pkg).read_text()
+    except OSError as e:
+        raise BenchError(f"{pkg} cannot be read: {e.strerror or e}") from None
+    try:
+        want = trim.low_top(table)
+    except trim.TrimError as e:
+        raise BenchError(str(e)) from None
+    got = package_low_top(text)
+    if got != want:
+        raise BenchError(f"{pkg} sets LOW_TOP = {got}, the ratio table gives {want}: "
+                         "run python3 cells/divider.py")
+    return got
 
 
 def run(cmd, cwd, log, timeout=TIMEOUT_S):
@@ -65,10 +97,12 @@ def main():
             ROOT, work / "make_cases.log")
         if fresh.read_text() != CASES.read_text():
             raise BenchError(f"{CASES.relative_to(ROOT)} is stale: run logic/tb/make_cases.py")
+        # and the package's LOW_TOP the one the ratio table gives
+        check_package()
         figures = {}
         for top, (name, plusargs) in BENCHES.items():
             vvp = work / f"{top}.vvp"
-            run(["iverilog", "-g2012", "-o", str(vvp), "-s", top,
+            run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, str(PKG),
                  str(LOGIC / "tb" / f"{top}.sv"), str(RTL)], work, work / f"{top}.build.log")
             args = [a.format(cases=fresh) for a in plusargs]
             out = run(["vvp", "-n", str(vvp)] + args, work, work / f"{top}.log")

@@ -1,7 +1,6 @@
 // Trim code search
 module trim_search #(
-    parameter int SW = 12,
-    parameter int LOW_TOP = 3
+    parameter int SW = 12
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -15,6 +14,7 @@ module trim_search #(
 
   localparam logic [4:0] CODE_NOMINAL = 5'd16;
   localparam logic [4:0] CODE_SAFE = 5'd0;
+  localparam int LOW_TOP = trim_table_pkg::LOW_TOP;
 
   typedef enum logic [1:0] {IDLE, LOW, SAFE, TRIAL} state_t;
 
@@ -63,9 +63,10 @@ module trim_search #(
             done   <= 1'b0;
           end
         // lowest codes upward
-        // At code 0 the hysteresis tap lies 2.2 steps lower, so a BAD set by a
-        // trial would not clear there when the answer is LOW_TOP or less: those
-        // codes are tried first, in order, and the first BAD = 1 is the answer.
+        // Code 0's rising threshold lies above the falling ones of codes below
+        // LOW_TOP, so a BAD set by a trial would not clear there when the answer
+        // is LOW_TOP or less (logic/trim_table_pkg.sv, from the ratio table):
+        // those codes are tried first, in order, and the first BAD = 1 is the answer.
         // start held high keeps code 0 applied.
         LOW:
           if (start) cnt <= wait_load;

@@ -187,3 +187,4 @@ def test_generator_reproduces_committed_files():
     spec.loader.exec_module(gen)
     assert gen.netlist() == NETLIST.read_text()
     assert gen.table() == trim.TABLE.read_text()
+    assert gen.package() == (ROOT / "logic" / "trim_table_pkg.sv").read_text()

@@ -56,6 +56,38 @@ def test_bench_tool_exit_and_timeout_fail(tmp_path):
                   tmp_path / "y.log", timeout=0.3)
 
 
+# run_bench.py: the package's LOW_TOP against the ratio table
+def test_package_low_top_known_answer():
+    assert bench.check_package() == 3
+    assert bench.package_low_top("package p;\n  localparam int LOW_TOP = 5;\nendpackage\n") == 5
+
+
+@pytest.mark.parametrize("text, msg", [
+    ("package p;\nendpackage\n", "0 lines"),
+    ("  localparam int LOW_TOP = 3;\n  localparam int LOW_TOP = 4;\n", "2 lines"),
+    ("  localparam int LOW_TOP = three;\n", "garbled"),
+    ("  localparam int LOW_TOP = -1;\n", "garbled")])
+def test_package_low_top_missing_or_garbled_fails(text, msg):
+    with pytest.raises(bench.BenchError, match=msg):
+        bench.package_low_top(text)
+
+
+def test_stale_package_fails(tmp_path):
+    pkg = tmp_path / "trim_table_pkg.sv"
+    pkg.write_text(bench.PKG.read_text().replace("LOW_TOP = 3;", "LOW_TOP = 4;"))
+    with pytest.raises(bench.BenchError, match="LOW_TOP = 4, the ratio table gives 3"):
+        bench.check_package(pkg)
+
+
+def test_missing_package_or_table_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.check_package(tmp_path / "none.sv")
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.check_package(bench.PKG, tmp_path / "none.csv")
+    with pytest.raises(bench.BenchError, match="31 rows"):
+        bench.check_package(bench.PKG, CASES / "ratios_missing_row.csv")
+
+
 # flow.py: STA
 def test_sta_known_answer():
     f = flow.sta_figures(case("flow_sta_slow.log"))

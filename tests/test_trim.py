@@ -182,3 +182,82 @@ def test_command_line_fails_nonzero(args):
 def test_command_line_fails_on_missing_table(tmp_path):
     p = run_cli("2.5", "--table", str(tmp_path / "none.csv"))
     assert p.returncode != 0 and "cannot be read" in p.stderr
+
+
+# low_top: the codes that the trim search tries upward before its safe code
+def write_table(path, r_fall, r_rise):
+    rows = [f"{c},{trim.pins(c)},{rf:.9f},{rr:.9f}" for c, (rf, rr) in
+            enumerate(zip(r_fall, r_rise))]
+    path.write_text("code,pins,r_fall,r_rise\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def uniform(tmp_path, hyst_steps, step=0.005):
+    """Equal steps of r, code 0's rising ratio hyst_steps steps below its falling one."""
+    r_fall = [0.55 - c * step for c in range(32)]
+    r_rise = [r - hyst_steps * step for r in r_fall]
+    return write_table(tmp_path / f"uniform_{hyst_steps}.csv", r_fall, r_rise)
+
+
+def test_low_top_of_the_committed_table():
+    # r_rise(0) = (732 - 28) / (1325 - 28) = 0.542791; r_fall(c) = (732 - 6c) / 1325:
+    # r_fall(2) = 0.543396 lies above it, r_fall(3) = 0.538868 below, so answers
+    # 1..3 hold VDD under code 0's rising threshold: LOW_TOP = 3
+    assert trim.low_top() == 3
+
+
+@pytest.mark.parametrize("hyst_steps, want", [
+    # codes c < hyst_steps fall below code 0's rise: LOW_TOP = ceil(hyst_steps)
+    (2.2, 3), (3.4, 4), (4.3, 5), (0.5, 1),
+    # on the tie code 3's fall equals code 0's rise, where BAD clears: 3
+    (3.0, 3)])
+def test_low_top_known_answers(tmp_path, hyst_steps, want):
+    assert trim.low_top(uniform(tmp_path, hyst_steps)) == want
+
+
+@pytest.mark.parametrize("steps, want", [
+    # one wide step, then narrow ones: code 3 (0.538) is the first below 0.5385
+    ([0.008, 0.002, 0.002] + [0.002] * 28, 3),
+    # narrow steps, then a wide one: codes 0..5 (0.540 at 5) lie above 0.5385
+    ([0.002] * 5 + [0.008] + [0.002] * 25, 6)])
+def test_low_top_unequal_steps_both_orders(tmp_path, steps, want):
+    # the same hysteresis at code 0 (0.0115) and the same mean step give the
+    # worst answer that code 0 cannot clear, row by row
+    r_fall = [0.55]
+    for s in steps:
+        r_fall.append(r_fall[-1] - s)
+    r_rise = [r - 0.0115 for r in r_fall]
+    assert trim.low_top(write_table(tmp_path / "unequal.csv", r_fall, r_rise)) == want
+
+
+@pytest.mark.parametrize("hyst_elsewhere", [0.5, 9.0])
+def test_low_top_reads_code_0_alone(tmp_path, hyst_elsewhere):
+    # the safe code is 0: other codes' hysteresis, smaller or larger, does not count
+    step = 0.005
+    r_fall = [0.55 - c * step for c in range(32)]
+    r_rise = [r_fall[0] - 3.4 * step] + [r - hyst_elsewhere * step for r in r_fall[1:]]
+    assert trim.low_top(write_table(tmp_path / "code0.csv", r_fall, r_rise)) == 4
+
+
+def test_low_top_missing_table_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="cannot be read"):
+        trim.low_top(tmp_path / "no_such_table.csv")
+
+
+@pytest.mark.parametrize("case,match", [
+    ("ratios_not_a_number.csv", "not numbers"),
+    ("ratios_missing_row.csv", "31 rows"),
+    ("ratios_not_monotone.csv", "fall strictly"),
+    ("ratios_bad_header.csv", "header"),
+])
+def test_low_top_garbled_table_fails(case, match):
+    with pytest.raises(trim.TrimError, match=match):
+        trim.low_top(CASES / case)
+
+
+def test_low_top_rise_above_fall_fails(tmp_path):
+    r_fall = [0.55 - c * 0.005 for c in range(32)]
+    r_rise = [r - 0.01 for r in r_fall]
+    r_rise[0] = 0.56
+    with pytest.raises(trim.TrimError, match="r_rise < r_fall"):
+        trim.low_top(write_table(tmp_path / "rise_high.csv", r_fall, r_rise))

@@ -59,7 +59,8 @@ def main():
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
         run(["iverilog", "-g2012", "-o", str(run_dir / "trim_search_cosim.vvp"), "-s", "cosim_top",
-             f"-Pcosim_top.SETTLE={SETTLE}", str(HERE / "cosim_top.sv"),
+             f"-Pcosim_top.SETTLE={SETTLE}", str(ROOT / "logic" / "trim_table_pkg.sv"),
+             str(HERE / "cosim_top.sv"),
              str(ROOT / "logic" / "trim_search.sv")], "iverilog")
         out = blocksim(DECK, a.corner, [f"vtest={vtest:.6f}"])
         code = figure(out, "search_code")

@@ -12,7 +12,8 @@ OUT = pathlib.Path(__file__).resolve().parent / "cases.txt"
 TARGET_V = trim.AIM_V
 OFFSETS_V = (-0.005, 0.0, 0.005)
 SETTLE_SHORT, SETTLE_LONG = 24, 200
-CROSSING, MIDPOINT, NOISE, END = 0, 1, 2, 3
+ABOVE_STEPS = 0.05
+CROSSING, MIDPOINT, NOISE, END, ABOVE = 0, 1, 2, 3, 4
 NOISE_NONE, NOISE_1_THEN_0, NOISE_0_THEN_1 = 0, 1, 2
 
 
@@ -71,6 +72,14 @@ def main(argv=None):
         for noise in (NOISE_1_THEN_0, NOISE_0_THEN_1):
             add(NOISE, vsum, x, noise, trim.trim_code(reading_of(vsum, r_fall)), 1)
 
+    # VDD just above code k's threshold
+    # The answer is k + 1, and VDD lies as low as it can for that answer: after
+    # a trial the safe code's rising threshold must still clear BAD here.
+    for k in range(n - 1):
+        vsum = vdd / ((1 - ABOVE_STEPS) / r_fall[k] + ABOVE_STEPS / r_fall[k + 1])
+        x = k + (TARGET_V - vsum / r_fall[k]) / (vsum / r_fall[k + 1] - vsum / r_fall[k])
+        add(ABOVE, vsum, x, NOISE_NONE, trim.trim_code(reading_of(vsum, r_fall)), 1)
+
     # outside the trim range: the ends
     for x in (-1.0, -3.0, n + 0.5, n + 2.0):
         vsum = vsum_for_crossing(x, r_fall)
@@ -93,7 +102,8 @@ def main(argv=None):
     ]
     lines += [f"ratio {c} {r_fall[c]:.9f} {r_rise[c]:.9f}" for c in range(n)]
     lines += ["# case KIND VREF VOS CROSSING NOISE SETTLE EXPECT TOL",
-              "# kind 0 crossing, 1 midpoint, 2 noise, 3 end; noise 1: 1-then-0, 2: 0-then-1"]
+              "# kind 0 crossing, 1 midpoint, 2 noise, 3 end, 4 VDD just above a code;"
+              " noise 1: 1-then-0, 2: 0-then-1"]
     lines += [f"case {k} {vref:.9f} {vos:.4f} {x:.4f} {noise} {settle} {expect} {tol}"
               for k, vref, vos, x, noise, settle, expect, tol in cases]
     out.write_text("\n".join(lines) + "\n")

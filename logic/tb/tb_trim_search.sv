@@ -7,7 +7,7 @@ module tb_trim_search;
   localparam real   TCLK = 20.0;
   localparam real   DELAY = 300.0;
   localparam real   VNOISE = 0.001;
-  localparam int    LOW_TOP = 3;
+  localparam int    LOW_TOP = trim_table_pkg::LOW_TOP;
   localparam real   VDD_HIGH = 3.3;
   localparam int    N_CODES = 32;
 
@@ -32,7 +32,7 @@ module tb_trim_search;
   real vdd, vdd_test, vsum, vref, vos, crossing;
   real r_fall[N_CODES], r_rise[N_CODES];
   int  kind, noise_order, want, tol, case_settle;
-  int  failures = 0, n_cases = 0, ref_phases, noise_trials = 0;
+  int  failures = 0, n_cases = 0, ref_phases, noise_trials = 0, low_answers = 0;
   int  edges = 0, start_edge = -1, done_edge = -1;
   bit  searching = 1'b0;
 
@@ -182,6 +182,7 @@ module tb_trim_search;
     #1;
     searching = 1'b0;
     ref_code = ref_search();
+    if (ref_phases <= LOW_TOP + 1) low_answers++;
     if (!done) begin
       fail("no done");
       return;
@@ -246,6 +247,8 @@ module tb_trim_search;
     reset_mid_search();
     $display("cases = %0d", n_cases);
     $display("noise_trials = %0d", noise_trials);
+    $display("low_top = %0d", LOW_TOP);
+    $display("low_answers = %0d", low_answers);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -129,7 +129,7 @@ Other targets:
 |---|---|
 | make layout | build/ref_core.gds from layout/ref_core.py (klayout.db) |
 | make layout-png | doc/ref_core_layout.png from that GDS |
-| make netlists | the divider's netlist and ratio table from cells/divider.py |
+| make netlists | the divider's netlist and ratio table, and the trim search's LOW_TOP (logic/trim_table_pkg.sv), from cells/divider.py |
 | make ref-forced | current into a forced VREF at ss -40 C, 30 mismatch samples (one crossing each) |
 | make ref-mc | VREF over 300 mismatch samples at -40, 27 and 105 C, and the trim residual |
 | make ref-refok | REF_OK's trip at tt, ss and ff at -40, 27 and 105 C |
@@ -147,7 +147,8 @@ Other targets:
 
 - cells/: one block a file (ref_core, divider, comparator, deglitch, rst_out)
   and the top level kudmon. All are hand-written but cells/divider.spice, which
-  cells/divider.py writes with kudmon/divider_ratios.csv.
+  cells/divider.py writes with kudmon/divider_ratios.csv and
+  logic/trim_table_pkg.sv.
 - layout/: ref_core.py draws the reference core from its netlist with
   klayout.db; render.py draws its picture.
 - benches/: plain ngspice decks on the whole monitor (function, step, droop,
@@ -160,7 +161,8 @@ Other targets:
   for design, run with tools/blocksim.py.
 - kudmon/: trim.py (the production trim), model.py (the threshold's error and
   noise model), spice.py (running the decks).
-- logic/: trim_search.sv, its benches (tb/), its flow script (flow.py) and
+- logic/: trim_search.sv, its LOW_TOP generated from the ratio table
+  (trim_table_pkg.sv), its benches (tb/), its flow script (flow.py) and
   the mixed-signal run (cosim/); logic/datasheet.md is the block's own sheet.
 - runs/: recorded results of runs too long for CI (model_records.csv).
 - tools/: blocksim.py (one block deck at a corner), refruns.py (the reference's

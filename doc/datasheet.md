@@ -197,7 +197,7 @@ sequence and its results:
 
 | check | run | result |
 |---|---|---|
-| search against kudmon/trim.py, 281 cases | Icarus bench (signoff sim logic) | 0 failures |
+| search against kudmon/trim.py, 312 cases | Icarus bench (signoff sim logic) | 0 failures |
 | reset test | Icarus bench (signoff sim logic) | 0 unknown outputs |
 | routed on sky130hd, 20 ns clock, 5 % derate | stock OpenROAD flow (signoff sim flow) | 0 violations; setup slack 10.00 ns, hold slack 0.158 ns (worst of ss 100 C 1.60 V and ff -40 C 1.95 V) |
 | on the transistor monitor, tt | make logic-cosim (d_cosim, schematic blocks) | code 15, threshold 2.5045 V (+0.18 % of 2.50 V) |
