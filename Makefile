@@ -66,6 +66,11 @@ ref-mc:
 ref-refok:
 	$(PYTHON) tools/refruns.py refok
 
+# Shares of sigma(VREF) by device group, tt, 27 C (doc/failures.md 61).
+.PHONY: ref-shares
+ref-shares:
+	$(PYTHON) tools/ref_shares.py
+
 # Recorded run outside CI (doc/failures.md 55, 56): the extracted core alone
 # started on a fixed 2.45 V at ss -40 C, tt and ff 105 C (escape current,
 # node capacitances, times), and on the 1 ms ramp at ss -40 C.

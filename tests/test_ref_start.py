@@ -45,12 +45,13 @@ def test_flatten_refuses_other_ports_or_no_subckt():
         rs.flatten("X1 a b c d nfet w=1 l=1\n")
 
 
-def test_devices_finds_each_finger_by_drain_and_gate():
+def test_devices_finds_each_finger_by_drain_and_source():
     body = rs.flatten(CELL)
     # X2 has pc as its source, not its drain
-    assert [x for x, _ in rs.devices(body, "pc", "vref")] == ["x1"]
+    assert [x for x, _ in rs.devices(body, "pc", "d1")] == ["x1"]
+    assert [x for x, _ in rs.devices(body, "d1", "pc")] == ["x2"]
     with pytest.raises(rs.refruns.RunError):
-        rs.devices(body, "vref", "pc")
+        rs.devices(body, "pc", "vref")
 
 
 def test_wire_caps_count_only_what_leaves_the_group():

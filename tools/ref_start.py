@@ -44,16 +44,16 @@ def flatten(text):
     return "\n".join(body) + "\nvvss vss 0 0\n"
 
 
-def devices(body, drain, gate):
-    """Top-level names of the MOS instances (fingers too) with this drain and gate."""
+def devices(body, drain, source):
+    """Top-level names of the MOS instances (fingers too) with this drain and source."""
     names = []
     for line in body.split("\n"):
         f = line.split()
         if len(f) > 5 and f[0][0] in "xX" and "fet_" in f[5].lower():
-            if f[1].lower() == drain and f[2].lower() == gate:
+            if f[1].lower() == drain and f[3].lower() == source:
                 names.append((f[0].lower(), f[5].lower()))
     if not names:
-        raise refruns.RunError(f"no MOS with drain {drain} and gate {gate}")
+        raise refruns.RunError(f"no MOS with drain {drain} and source {source}")
     return names
 
 
@@ -105,7 +105,7 @@ def run(corner, temp, vdd, cell, tend, tag, ramp=None):
     body = flatten(cell.read_text())
     folder = BUILD / f"{corner['name']}{tag}"
     folder.mkdir(parents=True, exist_ok=True)
-    imc = id_vector(devices(body, "pc", "vref"))
+    imc = id_vector(devices(body, "pc", "d1"))
     head = refruns.header(corner, temp, vdd, 0) + body + loads()
 
     # escape current: VREF and VG held at 0 V

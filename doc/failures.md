@@ -519,3 +519,45 @@ command's single-bench run on the schematic.
     one step spanned the crossing. Fix: the maximum of RST_N - VDD/10 over
     the points after the assertion only (the points up to it masked); the
     deck ends at t_end, so the window's end is unchanged.
+
+## The reference's matching
+
+61. **Where sigma(VREF) comes from, before any change (schematic core of
+    cc94418, tt, 27 C, 3.3 V; `make ref-shares`, tools/ref_shares.py).**
+    Each device's sensitivity is VREF's change for a 1 mV shift of its
+    gate-source voltage (a source in series with the gate, +-1 mV), for 1 %
+    of a resistor segment, or for 1 mV on Q1's emitter; its sigma is the
+    kit's mismatch term (a Vth shift of the coefficient over sqrt(W L): 12 mV um
+    for the 5 V PMOS, 6 for the native, 8.2 for the 5 V NMOS; the high-po
+    body and head; Q1's Is). Shares add in quadrature:
+
+    | group | devices | sigma a device | VREF per step, a device | sigma(VREF) | of the variance |
+    |---|---|---|---|---|---|
+    | M6 (mirror into R_A) | 3 | 2.12 mV | +13.5 mV/mV | 49.7 mV | 49.7 % |
+    | M3 (diode) | 1 | 2.12 mV | +16.7 mV/mV | 35.3 mV | 25.1 % |
+    | M4 (into VREF) | 12 | 2.12 mV | -4.7 mV/mV | 34.7 mV | 24.2 % |
+    | M1, M2 (native pair) | 1 + 1 | 0.67 mV | +6.9, -6.7 mV/mV | 4.6, 4.5 mV | 0.8 % |
+    | R_B | 8 | 0.135 % | -4.3 mV/% | 1.7 mV | 0.1 % |
+    | cascodes of M6, M3, M4 | 3, 1, 12 | 6.0 mV | 0.05..0.19 mV/mV | 1.4, 1.1, 1.0 mV | < 0.1 % |
+    | R_A | 24 | 0.135 % | +1.7 mV/% | 1.1 mV | < 0.1 % |
+    | M7 (into M5) | 2 | 2.12 mV | -0.28 mV/mV | 0.8 mV | < 0.1 % |
+    | R_G | 14 | 0.25..0.51 % | -0.1..-0.4 mV/% | 0.4 mV | < 0.1 % |
+    | M5 | 1 | 2.07 mV | -0.16 mV/mV | 0.3 mV | < 0.1 % |
+    | Q1 | 1 | 0.06 mV | -1.0 mV/mV | 0.06 mV | < 0.1 % |
+    | M_C, M_C2, R_C, M7's cascodes | 4, 8, 4, 2 | | under 0.01 mV/mV | under 0.05 mV | 0 |
+    | M8, REF_OK's legs and loads, bias sinks | 139 | | 0 | 0 | 0 |
+
+    Sum in quadrature: 70.6 mV, 5.75 % of VREF (1.2273 V); `make ref-mc` on
+    the same cell gives 5.50 % over 300 samples, so the shares add up to
+    within 5 %. A sample at +3 sigma of one group alone (every device of the
+    group shifted along its sensitivity), trimmed at 27 C by scaling, leaves
+    at -40 and 105 C: M6 -8.7 and +8.3 mV of VREF (-0.71, +0.68 %), M3
+    -6.4 and +6.0 mV, M4 -6.4 and +6.1 mV: a PTAT-shaped tilt of about
+    1.4 % of the threshold from end to end, near the whole 2 % window.
+
+    Why: the mirror's three legs carry the whole spread, each PMOS unit
+    amplified twice. The loop turns a mirror error e into a PTAT current
+    error of e V_S1 / dV_GS: V_S1 is 0.500 V and dV_GS 70.8 mV at tt, a gain
+    of 7.1. And the 4/8 units run at gm/I of 13.2 /V (130 nA, near weak
+    inversion), so each unit's 2.1 mV is 2.8 % of its current. The native
+    pair, M5, the resistors and Q1 are under 1 % of the variance together.
