@@ -9,8 +9,7 @@ vtstop tstop 0 {tup}
 vtfrom tfrom 0 1m
 .control
 save v(vdd) v(rh)
-let tstop = @vtstop[dc]
-tran 100n $&tstop 0 500n
 .endc
+.include $ROOT/benches/run_function.spi
 .include $ROOT/benches/measure_function.spi
 .end

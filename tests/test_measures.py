@@ -70,6 +70,116 @@ def test_function_without_a_crossing_fails(tmp_path):
         run(tmp_path, body, "measure_function.spi", ["hyst_mv"])
 
 
+# --- function run: ended at the rising crossing that decides the figures ---
+
+def run_function(tmp_path, body, wanted):
+    """The function deck's run (benches/run_function.spi) and its measures on
+    synthetic signals; t_last is the run's last time point."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = ("* synthetic signals\n" + body + "\n"
+            ".include $ROOT/benches/run_function.spi\n"
+            ".include $ROOT/benches/measure_function.spi\n"
+            ".control\nlet t_last = time[length(time) - 1]\nprint t_last\n.endc\n.end\n")
+    return spice.run(spice.expand_includes(deck), tmp_path, "t", wanted + ["t_last"])
+
+
+def triangle_deck(rh_points):
+    """VDD 3.3 V to 1 ms, down to 2.2 V at 2 ms, up to 3.3 V at 3 ms (tstop);
+    the search from 0.5 ms."""
+    lines = ["vdd vdd 0 " + pwl([(0, 3.3), (1e-3, 3.3), (2e-3, 2.2), (3e-3, 3.3)]),
+             "vrh rh 0 " + (pwl(rh_points) if isinstance(rh_points, list) else str(rh_points))]
+    return "\n".join(lines + ["vtstop tstop 0 3m", "vtfrom tfrom 0 0.5m"])
+
+
+def t_at(v, falling):
+    """Time at which the triangle passes v, on its way down or up."""
+    return 1e-3 + (3.3 - v) / 1.1 * 1e-3 if falling else 2e-3 + (v - 2.2) / 1.1 * 1e-3
+
+
+def edges(t_rel, t_f, t_r, chatter_to=None):
+    """rh: low, released at t_rel, falling at t_f, rising at t_r, each edge
+    10 us long and centred on its time; with chatter_to, it falls and rises
+    every 2 us after t_r (0.2 us edges) up to that time."""
+    e = 5e-6
+    pts = [(0, -1), (t_rel - e, -1), (t_rel + e, 1), (t_f - e, 1), (t_f + e, -1),
+           (t_r - e, -1), (t_r + e, 1)]
+    t = t_r + e
+    while chatter_to is not None and t + 2e-6 < chatter_to:
+        pts += [(t + 0.9e-6, 1), (t + 1.1e-6, -1), (t + 1.9e-6, -1), (t + 2.1e-6, 1)]
+        t += 2e-6
+    pts.append((3e-3, pts[-1][1]))
+    return pts
+
+
+def test_function_run_ends_at_the_rise_with_known_thresholds(tmp_path):
+    t_f, t_r = t_at(2.50, True), t_at(2.56, False)
+    f = run_function(tmp_path, triangle_deck(edges(0.2e-3, t_f, t_r)),
+                     ["vfall_v", "vrise_v", "hyst_mv"])
+    assert f["vfall_v"] == pytest.approx(2.50, abs=2e-3)
+    assert f["vrise_v"] == pytest.approx(2.56, abs=2e-3)
+    assert f["hyst_mv"] == pytest.approx(60, abs=3)
+    assert t_r < f["t_last"] < t_r + 1e-6
+
+
+def test_function_run_twice_the_hysteresis_reads_twice(tmp_path):
+    t_f, t_r = t_at(2.50, True), t_at(2.62, False)
+    f = run_function(tmp_path, triangle_deck(edges(0.2e-3, t_f, t_r)), ["hyst_mv"])
+    assert f["hyst_mv"] == pytest.approx(120, abs=3)
+
+
+def test_function_run_rise_below_the_fall_keeps_its_sign(tmp_path):
+    # rising crossing 60 mV below the falling one, both on the way down
+    t_f, t_r = t_at(2.56, True), t_at(2.50, True)
+    f = run_function(tmp_path, triangle_deck(edges(0.2e-3, t_f, t_r)), ["hyst_mv"])
+    assert f["hyst_mv"] == pytest.approx(-60, abs=3)
+    assert t_r < f["t_last"] < t_r + 1e-6
+
+
+def test_function_run_stops_at_the_first_rise_of_a_chatter(tmp_path):
+    # after the rise rh falls and rises every 2 us to 2.9 ms: the run ends at
+    # the first rise, with the figures of the first two edges
+    t_f, t_r = t_at(2.55, True), t_at(2.54, True)
+    f = run_function(tmp_path, triangle_deck(edges(0.2e-3, t_f, t_r, chatter_to=2.9e-3)),
+                     ["vfall_v", "vrise_v", "hyst_mv"])
+    assert f["vfall_v"] == pytest.approx(2.55, abs=2e-3)
+    assert f["vrise_v"] == pytest.approx(2.54, abs=2e-3)
+    assert t_r < f["t_last"] < t_r + 1e-6
+
+
+def test_function_run_released_after_the_search_starts(tmp_path):
+    # RST_N held past t_from (0.5 ms) and released at 0.8 ms: the low before
+    # the release is no falling crossing
+    t_f, t_r = t_at(2.50, True), t_at(2.56, False)
+    f = run_function(tmp_path, triangle_deck(edges(0.8e-3, t_f, t_r)),
+                     ["vfall_v", "vrise_v", "hyst_mv"])
+    assert f["vfall_v"] == pytest.approx(2.50, abs=2e-3)
+    assert f["hyst_mv"] == pytest.approx(60, abs=3)
+    assert t_r < f["t_last"] < t_r + 1e-6
+
+
+@pytest.mark.parametrize("rh", ["1", "-1", "fall_only"])
+def test_function_run_without_its_crossings_fails(tmp_path, rh):
+    # never falls, never released, or falls and never rises: the run goes to
+    # its end and the measures give no figure
+    if rh == "fall_only":
+        rh = [(0, -1), (0.2e-3, -1), (0.2e-3 + 1e-8, 1), (1.5e-3, 1), (1.5e-3 + 1e-8, -1), (3e-3, -1)]
+    with pytest.raises(spice.SimulationError):
+        run_function(tmp_path, triangle_deck(rh), ["hyst_mv"])
+    log = (tmp_path / "t.log").read_text()
+    assert not re.search(r"^\s*hyst_mv\s*=", log, re.M)
+    assert re.search(r"^\s*t_last\s*=\s*3\.0+e-03", log, re.M)
+
+
+@pytest.mark.parametrize("missing", ["vtstop", "vtfrom", "vrh"])
+def test_function_run_without_a_source_fails(tmp_path, missing):
+    t_f, t_r = t_at(2.50, True), t_at(2.56, False)
+    body = triangle_deck(edges(0.2e-3, t_f, t_r))
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(missing + " "))
+    with pytest.raises(spice.SimulationError):
+        run_function(tmp_path, body, ["hyst_mv"])
+
+
 # --- threshold --------------------------------------------------------------
 
 def test_threshold_known_crossing(tmp_path):

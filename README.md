@@ -69,9 +69,10 @@ test` prints.
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
 | flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
 
-The open rows with out_of_reach in the lock cannot yet stand at a release:
-signoff reads each out_of_reach entry as the path of a record, and the
-lock's entries are sentences (signoff/pending). A brown-out held at 1.4 to
+The two 10 us rows stand on the records that the lock names,
+doc/out_of_reach/start_*.md: one attempt at a faster start each, with the
+analysis in start_1.md; `signoff run signoff/kudmon.toml --only spec`
+reports both unmet and recorded as out of reach. A brown-out held at 1.4 to
 1.7 V at tt releases RST_N early (make brownout; doc/failures.md 53); it is
 on the open list too.
 
@@ -153,8 +154,9 @@ Other targets:
   klayout.db; render.py draws its picture.
 - benches/: plain ngspice decks on the whole monitor (function, step, droop,
   droop2, inrange, ramp, startup, idd, threshold, brownout), their measures
-  (measure_*.spi), the shared harness, and the command benches trimmed.py
-  (production trim, then the deck at the run's temperature), loop.py
+  (measure_*.spi), the function deck's run (run_function.spi, which ends it
+  once its figures are decided), the shared harness, and the command benches
+  trimmed.py (production trim, then the deck at the run's temperature), loop.py
   (ref_core's loop broken at M_C's gate) and model.py (the model's block decks
   in benches/model/, then the whole monitor; with --model-only it stops after
   the block decks, the bench modelvth). benches/blocks/: one-block decks

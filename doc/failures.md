@@ -545,7 +545,7 @@ command's single-bench run on the schematic.
     | M5 | 1 | 2.07 mV | -0.16 mV/mV | 0.3 mV | < 0.1 % |
     | Q1 | 1 | 0.06 mV | -1.0 mV/mV | 0.06 mV | < 0.1 % |
     | M_C, M_C2, R_C, M7's cascodes | 4, 8, 4, 2 | | under 0.01 mV/mV | under 0.05 mV | 0 |
-    | M8, REF_OK's legs and loads, bias sinks | 139 | | 0 | 0 | 0 |
+    | M8, REF_OK's legs and loads, bias sinks | 2 + 138 | | 0 | 0 | 0 |
 
     Sum in quadrature: 70.6 mV, 5.75 % of VREF (1.2273 V); `make ref-mc` on
     the same cell gives 5.50 % over 300 samples, so the shares add up to
