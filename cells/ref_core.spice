@@ -2,65 +2,66 @@
 .subckt ref_core VDD VSS VREF IBC IBD REF_OK
 
 * PMOS mirror, each unit stacked on its own cascode
-* Unit W/L 4/8 (32 um^2): the mirror's mismatch dominates VREF's spread,
-* 8.4 % sigma at 2/4, 4.2 % at 4/8 (40 samples, tt); the ss -40 C start
-* goes from 400 to 620 us. Its cascode W/L 4/1 shares the unit's diffusion,
-* so the node between them has no wire: a wired node to VSS lagged a supply
-* step and cut the mirror off.
+* Unit W/L 1.5/20 (30 um^2): the mirror's mismatch is nearly all of VREF's
+* spread. Long and narrow, the unit runs at gm/I of about 5.5 /V against 13
+* at 4/8, so the same gate area and gate-line charge match twice as well in
+* current; it costs about 0.2 V more VSG (doc/failures.md 61, 62). Its
+* cascode W/L 1.5/1 shares the unit's diffusion, so the node between them
+* has no wire: a wired node to VSS lagged a supply step and cut the mirror off.
 * Units are repeated instances so that each draws its own mismatch.
 * M3 diode, 1 unit
-xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm3 x3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk3 pg pc x3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * M6, K1 = 3 units into R_A
-xm6a x6a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk6a s1 pc x6a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm6b x6b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk6b s1 pc x6b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm6c x6c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk6c s1 pc x6c vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm6a x6a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk6a s1 pc x6a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm6b x6b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk6b s1 pc x6b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm6c x6c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk6c s1 pc x6c vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * M4, K2 = 12 units into VREF
-xm4a x4a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4a vref pc x4a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4b x4b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4b vref pc x4b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4c x4c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4c vref pc x4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4d x4d pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4d vref pc x4d vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4e x4e pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4e vref pc x4e vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4f x4f pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4f vref pc x4f vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4g x4g pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4g vref pc x4g vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4h x4h pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4h vref pc x4h vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4i x4i pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4i vref pc x4i vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4j x4j pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4j vref pc x4j vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4k x4k pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4k vref pc x4k vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm4l x4l pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk4l vref pc x4l vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm4a x4a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4a vref pc x4a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4b x4b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4b vref pc x4b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4c x4c pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4c vref pc x4c vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4d x4d pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4d vref pc x4d vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4e x4e pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4e vref pc x4e vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4f x4f pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4f vref pc x4f vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4g x4g pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4g vref pc x4g vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4h x4h pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4h vref pc x4h vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4i x4i pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4i vref pc x4i vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4j x4j pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4j vref pc x4j vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4k x4k pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4k vref pc x4k vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm4l x4l pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk4l vref pc x4l vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * M7, M = 2 units into M5
-xm7a x7a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk7a vg pc x7a vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xm7b x7b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm7a x7a pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk7a vg pc x7a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xm7b x7b pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk7b vg pc x7b vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * M8, 1 unit into the bias diode
-xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xm8 x8 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xk8 nb pc x8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * MO, 2 units into the REF_OK load R_OK
-xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xmoa xoa pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xkoa ok1 pc xoa vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xmob xob pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xkob ok1 pc xob vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 * MO2, 2 units into the REF_OK reference load
-xmoc xoc pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=0.6 as=1.16 pd=4.3 ps=8.58
-xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xmoc xoc pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xkoc ok2 pc xoc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
+xmod xod pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.23 as=0.44 pd=1.8 ps=3.58
+xkod ok2 pc xod vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=1 ad=0.44 as=0.23 pd=3.58 ps=1.8
 
 * R_C, 4 segments of the R_G unit
 * Sets PC = PG - I_N1 R_C. Its body is an n-well on VDD, so that its
@@ -80,85 +81,68 @@ xcbc vdd pc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * M_C, 4 x 50/1.2: its zero-VGS current starts the core
 * The gate lines slew on this current alone until the mirror conducts: 1 nA
 * at ss -40 C for one 50 um device, two thirds of an 840 us start. Four
-* start the core on the 1 ms ramp about 390 us sooner. Each more adds about 20 mV
-* of VREF sag on the 3.3 -> 2.3 V step, where M_C is in triode and its gate
-* couples the fall of D1 into VREF.
+* start the core on the 1 ms ramp about 390 us sooner.
+* Gate on G4, 4 segments of R_G below VREF (about 0.3 V): D1 sits that much
+* lower, so M_C stays saturated at 2.3 V, where with its gate on VREF it was
+* in triode and coupled PC's fall on the step into VREF. In the zero state
+* G4 is at VREF, so the start is unchanged.
 * (L = 1.2, not 1.0: the card fails its parameter check at ff 105 C)
-xmc1 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmc2 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmc3 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmc4 pc vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-* M_C2, 8 units of 50/1.2 on M2's drain
+xmc1 pc g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc2 pc g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc3 pc g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmc4 pc g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* M_C2, 8 units of 50/1.2 on M2's drain, gate on G4 as M_C's
 * The kit's native has a positive Vth; M_C2 keeps M2's drain up at low
 * VREF so that the loop has a single crossing. At 12 units (K2) 4 of 40
 * mismatch samples still had a low stable point at -40 C; at 8, none.
-xmcb1 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb2 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb3 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb4 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb5 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb6 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb7 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcb8 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb1 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb2 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb3 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb4 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb5 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb6 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb7 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmcb8 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2 ad=14.5 as=14.5 pd=100.6 ps=100.6
 * M1, M2: native pair, W/L 40/2
 xm1 d1 vg s1 vss sky130_fd_pr__nfet_05v0_nvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xm2 d2 vg s2 vss sky130_fd_pr__nfet_05v0_nvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* M5: native diode at 2 I_N1, W/L 0.42/20 (above threshold)
-xm5 vg vg vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* M5: native diode at 2 I_N1, W/L 0.42/2.8 (above threshold)
+* Sets V_S1 = V_GS5 - V_GS1 to about 0.22 V at tt (0.50 V at 0.42/20): the
+* loop amplifies each mirror error by V_S1 / (V_S1 - V_S2), 3.4 against 7.1.
+xm5 vg vg vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* R_A = 24, R_B = 8 segments (N = 3), 1.41 um wide
-xra1 s1 a1 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra2 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra3 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra4 a3 a4 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra5 a4 a5 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra6 a5 a6 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra7 a6 a7 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra8 a7 a8 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra9 a8 a9 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra10 a9 a10 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra11 a10 a11 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra12 a11 a12 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra13 a12 a13 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra14 a13 a14 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra15 a14 a15 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra16 a15 a16 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra17 a16 a17 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra18 a17 a18 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra19 a18 a19 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra20 a19 a20 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra21 a20 a21 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra22 a21 a22 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra23 a22 a23 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xra24 a23 vss vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb1 s2 b1 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb4 b3 b4 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb5 b4 b5 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb6 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb7 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=172
-xrb8 b7 vss vss sky130_fd_pr__res_high_po w=1.41 l=172
+* R_A = 12, R_B = 4 segments (N = 3), 1.41 x 151 um
+* Half of V_S1 at the same I_N1 (132 nA at tt), so the bias lines and
+* REF_OK's loads keep their currents.
+xra1 s1 a1 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra2 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra3 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra4 a3 a4 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra5 a4 a5 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra6 a5 a6 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra7 a6 a7 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra8 a7 a8 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra9 a8 a9 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra10 a9 a10 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra11 a10 a11 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xra12 a11 vss vss sky130_fd_pr__res_high_po w=1.41 l=151
+xrb1 s2 b1 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=151
+xrb4 b3 vss vss sky130_fd_pr__res_high_po w=1.41 l=151
 
-* output leg: R_G, 13 segments of 0.35 x 200 um and one of 50 um, and Q1
-* A segment more or less moves VREF by 44 mV.
+* output leg: R_G, 6 segments of 0.35 x 200 um and one of 60 um, and Q1
+* A segment more or less moves VREF by about 95 mV.
 xrg1 vref g1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg2 g1 g2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg4 g3 g4 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg5 g4 g5 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrg6 g5 g6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg7 g6 g7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg8 g7 g8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg9 g8 g9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg10 g9 g10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg11 g10 g11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg12 g11 g12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrg13 g12 g13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-* quarter segment: a little more PTAT
-* VREF's drift from 25 C then spans -8.8..-0.1 mV over the corners at -40
-* and 105 C, against -11.7..+2.3 mV without it (schematic core alone).
-xrg14 g13 e vss sky130_fd_pr__res_high_po w=0.35 l=50
+* short segment: the curvature's centre
+* VREF's drift from 27 C then spans -8.5..+0.5 mV over the corners at -40
+* and 105 C (schematic core alone).
+xrg7 g6 e vss sky130_fd_pr__res_high_po w=0.35 l=60
 xq1 vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40
 * VREF hold, about 7 pF
 * Holds VREF through the drain-junction kick, the mirror's sag and M_C's
