@@ -561,3 +561,46 @@ command's single-bench run on the schematic.
     of 7.1. And the 4/8 units run at gm/I of 13.2 /V (130 nA, near weak
     inversion), so each unit's 2.1 mV is 2.8 % of its current. The native
     pair, M5, the resistors and Q1 are under 1 % of the variance together.
+62. **sigma(VREF) cut from 5.5 to about 1.3 % (attempts; each variant
+    drawn by layout/ref_core.py and extracted, `tools/ref_start.py --ramp
+    1m` at ss_cold for REF_OK's rise t_ok and VREF within 1 % t99,
+    benches/blocks/ref_core_step.sp on the extracted netlist for the sag at
+    tt/ss_cold/ff_hot, `make ref-shares` for sigma(VREF) at tt, 27 C).**
+    Before (the core of 61): sigma 5.75 % (5.50 % over 300 samples), t_ok
+    557, t99 611 us, sag 72/68/79 mV.
+    1. The loop's gain halved: M5 at 0.42/4 instead of 0.42/20 lowers V_G,
+       so V_S1 falls from 0.50 to 0.25 V; R_A and R_B at 12 and 4 segments
+       keep I_N1 (129 nA); R_G at 7 segments. Gain V_S1 / (V_S1 - V_S2) 3.7
+       against 7.1: sigma 3.07 %; t_ok 500, t99 533 us; sag 75/69/83 mV,
+       over at every corner: M_C is in triode at 2.3 V (V_DS 18 mV at tt).
+    2. With it, mirror units 2/16 (same gate area, gm/I 8 against 13 /V):
+       sigma 1.78 %; t_ok 549, t99 582 us; sag 75/66/88 mV. The units'
+       extra 0.12 V of VSG leaves M_C 0.6 mV of V_DS at 2.3 V.
+    3. With it, M_C's and M_C2's gates on R_G's tap G3 (3 of 7 segments
+       below VREF): D1 falls by 0.21 V and M_C is saturated at 2.3 V (V_DS
+       95 mV at tt, 82 at ss_cold): sigma 1.78 %; t_ok 547, t99 578 us; sag
+       70/64/77 mV, every target met.
+    4. Units 1.5/20 (gm/I 5.5 /V) and the gates on G4: sigma 1.44 %; t_ok
+       544, t99 574 us; sag 65/60/72 mV.
+    5. V_S1 at 0.22 V with R_A and R_B at 9 and 3 segments, M5 0.42/2.5:
+       sigma 1.24 % (1.22 % over 300 samples, make ref-mc on the variant);
+       t_ok 548, t99 553 us; sag 65/59/70 mV. But I_N1 rose 17 % (152 nA),
+       OK1 with it, and REF_OK rose at 2.56 V at ss 105 C and at 2.31 V at
+       tt 27 C (make ref-refok on the variant). Not taken.
+    6. Chosen: V_S1 0.22 V at I_N1 kept (132 nA): R_A and R_B at 12 and 4
+       segments of 151 um, M5 0.42/2.8, units 1.5/20, gates on G4 (4 of 6
+       segments), R_G 6 segments and one of 60 um for the curvature (drift
+       from 27 C -8.5..+0.5 mV over the corners, as before). sigma 1.33 %
+       (make ref-shares); t_ok 539, t99 567 us; sag 66/60/72 mV; the
+       untrimmed VREF 1.243 V at tt (was 1.227). Whole monitor, ramp at
+       every corner (signoff sim ramp on the extracted variant):
+       ramp_release_1ms 6.7, 7.2, 6.2 mV (was 12.4, 12.7, 11.1), lag 1.9 us.
+    What it costs: the units' 0.2 V more VSG moves REF_OK's headroom test
+    up by about 0.12 V: REF_OK rises at 2.41, 2.51 and 2.32 V at 105 C on
+    tt, ss and ff (make ref-refok), against 2.29, 2.40 and 2.20 V before,
+    so at ss 105 C it now rises above 2.45 V (the 1 ms release there was
+    already late, 41). R_OK at 36 segments with R_OK2 at 22 moved it only to
+    2.47 V, since the tap ratio tightened the test; R_OK at 30 with R_OK2 at
+    18 made REF_OK pass at 1.38..1.61 V with VREF at 0.48..1.02 V at all
+    nine points, the low-supply pass of 59 everywhere. R_OK is kept; its
+    rework belongs with the brown-out's (signoff/pending, brownout).
