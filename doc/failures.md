@@ -573,7 +573,7 @@ command's single-bench run on the schematic.
        keep I_N1 (129 nA); R_G at 7 segments. Gain V_S1 / (V_S1 - V_S2) 3.7
        against 7.1: sigma 3.07 %; t_ok 500, t99 533 us; sag 75/69/83 mV,
        over at every corner: M_C is in triode at 2.3 V (V_DS 18 mV at tt).
-    2. With it, mirror units 2/16 (same gate area, gm/I 8 against 13 /V):
+    2. With it, mirror units 2/16 (same gate area, gm/I 7.4 against 13 /V):
        sigma 1.78 %; t_ok 549, t99 582 us; sag 75/66/88 mV. The units'
        extra 0.12 V of VSG leaves M_C 0.6 mV of V_DS at 2.3 V.
     3. With it, M_C's and M_C2's gates on R_G's tap G3 (3 of 7 segments
