@@ -66,6 +66,12 @@ ref-mc:
 ref-refok:
 	$(PYTHON) tools/refruns.py refok
 
+# Recorded run outside CI: the threshold after trim with 48 more mismatch
+# samples at every corner, -40 and 105 C, seeds other than CI's 1..16.
+.PHONY: trim-mc
+trim-mc: layout
+	$(SIGNOFF) sim signoff/kudmon.toml trim --samples 48 --seed 100 -j 3 --out build/trim-mc
+
 # Shares of sigma(VREF) by device group, tt, 27 C (doc/failures.md 61).
 .PHONY: ref-shares
 ref-shares:

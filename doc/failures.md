@@ -594,7 +594,9 @@ command's single-bench run on the schematic.
        (make ref-shares), 1.31 % over 300 samples (make ref-mc; VREF
        1.2003..1.2867 V at 27 C; after a 27 C trim the residual's sigma is
        0.42 mV at -40 C and 0.46 mV at 105 C, worst 1.7 mV, against 4.7 and
-       4.5 mV before); t_ok 539, t99 567 us; sag 66/60/72 mV; the
+       4.5 mV before); make ref-forced: 30 of 30 samples at ss -40 C
+       cross once, at least 57 nA of push below (34 before); t_ok 539, t99
+       567 us; sag 66/60/72 mV; the
        untrimmed VREF 1.243 V at tt (was 1.227). Whole monitor, ramp at
        every corner (signoff sim ramp on the extracted variant):
        ramp_release_1ms 6.7, 7.2, 6.2 mV (was 12.4, 12.7, 11.1), lag 1.9 us.
