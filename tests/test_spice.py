@@ -79,44 +79,57 @@ def load_loop():
 def test_loop_copy_moves_only_m_c_gate():
     loop = load_loop()
     net = (".subckt ref_core VDD VSS VREF IBC IBD REF_OK\n"
-           "xmc   pc   vref d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
-           "xmcb1 vref vref d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
+           "xmc   pc   g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
+           "xmcb1 vref g4 d2 vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1.2\n"
            "xmnv  ns   vref nv vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1\n"
            ".ends ref_core\n")
-    out = loop.broken_copy(net)
+    out, gate = loop.broken_copy(net)
     assert out.startswith(".subckt ref_core_loop VDD VSS VREF IBC IBD REF_OK CG")
+    assert gate == "g4"
     assert "xmc pc cg d1" in out
-    assert "xmcb1 vref vref d2" in out
+    assert "xmcb1 vref g4 d2" in out
     assert "xmnv  ns   vref nv" in out
+    assert "lbrk g4 cg 1e9" in out
+    assert loop.probe(gate) == "v(xref.g4)"
+    # a gate on a port is read at the top level
+    out, gate = loop.broken_copy(net.replace("xmc   pc   g4", "xmc   pc   vref"))
+    assert gate == "vref" and "lbrk vref cg 1e9" in out and loop.probe(gate) == "v(vref)"
 
 
 def test_loop_copy_of_extracted_fingers():
     loop = load_loop()
     net = (".subckt ref_core VDD VSS VREF IBC IBD REF_OK\n"
-           "X1 pc VREF d1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
-           "X8 d1 VREF pc VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
-           "X2 VREF VREF d2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X1 pc g4 d1 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X8 d1 g4 pc VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+           "X2 VREF g4 d2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
            "X3 pc VREF d2 VSS sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
            ".ends ref_core\n")
-    out = loop.broken_copy(net)
+    out, gate = loop.broken_copy(net)
+    assert gate == "g4"
     assert "X1 pc cg d1" in out and "X8 d1 cg pc" in out
-    assert "X2 VREF VREF d2" in out and "X3 pc VREF d2" in out
+    assert "X2 VREF g4 d2" in out and "X3 pc VREF d2" in out
 
 
 def test_loop_copy_of_the_real_cell():
     loop = load_loop()
-    out = loop.broken_copy((ROOT / "cells" / "ref_core.spice").read_text())
-    # M_C is four devices, xmc1..xmc4; M_C2 and MN_V keep VREF
-    assert out.count(" cg ") == 4
+    out, gate = loop.broken_copy((ROOT / "cells" / "ref_core.spice").read_text())
+    # M_C is four devices, xmc1..xmc4, gates on R_G's tap G4; M_C2 keeps G4
+    assert gate == "g4"
+    assert out.count(" cg ") == 5
     assert all(f"xmc{k} pc cg d1" in out for k in range(1, 5))
 
 
-def test_loop_copy_without_m_c_fails():
+def test_loop_copy_without_m_c_or_with_two_gate_nets_fails():
     loop = load_loop()
     with pytest.raises(spice.SimulationError):
         loop.broken_copy(".subckt ref_core A B\nr1 A B 1k\n.ends ref_core\n")
     with pytest.raises(spice.SimulationError):
         loop.broken_copy("r1 a b 1k\n")
+    with pytest.raises(spice.SimulationError, match="2 nets"):
+        loop.broken_copy(".subckt ref_core A B\n"
+                         "x1 pc g4 d1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+                         "x2 pc g3 d1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=1.2\n"
+                         ".ends ref_core\n")
 
 
 def test_command_bench_outside_signoff_fails():
