@@ -12,7 +12,7 @@ from kudmon import model, spice  # noqa: E402
 CODE = 16
 # threshold.sp's falling ramp: 3.1 to 2.0 V in 0.7 ms
 VDD_SLOPE = 1.1 / 0.7e-3
-# the offset's supplies span the trim range's thresholds (2.14..2.90 V);
+# the offset's supplies span the trim range's readings (2.27..2.77 V) with room;
 # benches/model/measure_offset.spi sweeps the same list
 OFFSET_SUPPLIES = (2.10, 2.20, 2.30, 2.40, 2.50, 3.00)
 

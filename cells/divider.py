@@ -20,18 +20,18 @@ Falling threshold V_th(c) = VREF / r_fall(c), r_fall(c) = R_below(c) / R_total
 inverted: pins TRIM4..TRIM0 = c XOR 0b10000, so pins that read all zeros
 select the nominal code 16, not an end of the range.
 
-Trim steps: 6 units a step, 0.943 % of r_fall(16).  A part whose reference
+Trim steps: 4 units a step, 0.629 % of r_fall(16).  A part whose reference
 is VREF_eff trims to the code with r_fall(c) nearest VREF_eff / 2.50 V, so
 equal unit steps are equal steps of reference: codes 0 and 31 bring a
-reference 15.1 % above and 14.2 % below 1.2 V to 2.50 V.  At VREF = 1.2 V
-the thresholds run from 2.172 V (code 0) to 2.912 V (code 31).
+reference 10.1 % above and 9.4 % below 1.2 V to 2.50 V.  At VREF = 1.2 V
+the thresholds run from 2.271 V (code 0) to 2.760 V (code 31).
 
 Speed (compensated divider): every fourth tap and code 31 (0, 4, ..., 28,
 31) is held by MIMs to VDD and to VSS, split in the ratio of the resistances
 they shunt, so these nodes follow a VDD step at once.  The split is
 corrected for the estimated stray capacitance that the string, the mux and
 the hysteresis switch hang on the nodes.  The taps between are resistive
-(sections of about 20 kohm).  TAP's own load (the comparator's input and the
+(sections of about 13 kohm).  TAP's own load (the comparator's input and the
 selected path) is balanced by MIMs from TAP to VDD and to the complements
 of the code bits, which together split it as r_fall(c) at every code.
 
@@ -61,10 +61,10 @@ V_NOMINAL = 2.50        # V, falling threshold at the nominal code
 CODE_NOMINAL = 16
 N_UNITS = 1325          # multiple of 25, so that code 16 is exactly 0.48 of the string (636 units)
 N_HYS = 28              # 28/1325 = 2.113 % of R_total (DR1: 2.12 %)
-STEP_UNITS = 6          # units between neighbouring taps: 6/636 = 0.943 % of r_fall(16)
+STEP_UNITS = 4          # units between neighbouring taps: 4/636 = 0.629 % of r_fall(16)
 STEPS = [STEP_UNITS] * 31     # units between tap c and tap c+1, c = 0..30
-STEP_PCT = (0.90, 1.00) # allowed reference step, % of nominal
-RANGE_PCT = 14.0        # the ends must reach at least this far, % of nominal reference
+STEP_PCT = (0.60, 0.65) # allowed reference step, % of nominal
+RANGE_PCT = 9.0         # the ends must reach at least this far, % of nominal reference (they reach +10.1, -9.4)
 
 W_UNIT, L_UNIT = 0.69, 0.65   # um; about 834 ohm a unit (410 head + 424 body), 1.10 Mohm in all
 W_MUX, L_MUX = 4.0, 0.9       # native pass device: about 3 kohm on at VDD 2.3 V (5 in series: 14 kohm x 0.3 pF at TAP)
@@ -77,7 +77,7 @@ HELD_TAPS = {0: 6.0e-12, 4: 2.0e-12, 8: 2.0e-12, 12: 2.0e-12, 16: 3.0e-12,
 # larger since the long R_TOP and R_BOT hang beyond them.  The mux's on devices
 # couple each tap to VDD through their gates; between held taps that charge
 # flows through the string: with held taps 16 codes apart the middle taps
-# dipped 11 mV, 8 codes apart 8 mV (ss_cold, 2 ns after the edge)
+# dipped 11 mV, 8 codes apart 8 mV (ss_cold, 2 ns after the edge, at 6 units a step)
 C_LOAD = 0.15e-12       # F, comparator input on TAP (the plan's figure)
 MIM_PIECE_MAX = 1.0e-12 # F, largest single MIM piece; larger values are repeated pieces
 MIM_MIN_SIDE = 1.0      # um, smallest MIM side (kit rule capm.1)

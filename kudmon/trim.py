@@ -13,9 +13,9 @@ and -8..+7 mV at -40 C over the corners (make model-records), so a 27 C
 aim 10 mV high centres the drift.
 
 r_fall(c) comes from kudmon/divider_ratios.csv, which cells/divider.py writes
-with the netlist: 32 codes in equal steps of 0.943 % of r_fall(16), so that
-readings from about 2.14 to 2.90 V (a reference 14.2 % below to 15.1 % above
-nominal at the 2.50 V threshold) trim to the aim.  The pins carry bit 4 inverted: pins = code XOR 0b10000.
+with the netlist: 32 codes in equal steps of 0.629 % of r_fall(16), so that
+readings from about 2.27 to 2.77 V trim to the aim (codes 31 and 0 bring a
+reference 9.4 % below and 10.1 % above nominal to 2.50 V).  The pins carry bit 4 inverted: pins = code XOR 0b10000.
 
     python3 -m kudmon.trim 2.531          ->  code = 15 / pins = 11111
 """

@@ -3,8 +3,8 @@
 package trim_table_pkg;
 
   // codes tried upward first, 0..LOW_TOP
-  // Code 0's rising threshold, VREF / 0.542791056, lies above code 2's falling one,
-  // VREF / 0.543396226, so code 0 cannot clear a BAD when the answer is 3 or less.
-  localparam int LOW_TOP = 3;
+  // Code 0's rising threshold, VREF / 0.518118736, lies above code 3's falling one,
+  // VREF / 0.519245283, so code 0 cannot clear a BAD when the answer is 4 or less.
+  localparam int LOW_TOP = 4;
 
 endpackage

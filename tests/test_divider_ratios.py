@@ -63,23 +63,25 @@ def test_code_16_is_2v50_within_half_a_step(rows):
 
 def test_steps_and_range(rows):
     # each code trims a reference r(c) / r(16) x 1.2 V to 2.50 V: equal steps of
-    # 6/636 = 0.943 %, from 15.1 % above nominal (code 0) to 14.2 % below (code 31)
+    # 4/636 = 0.629 %, from 10.1 % above nominal (code 0, 700/636) to 9.4 % below
+    # (code 31, 576/636)
     cover = [x[2] / rows[16][2] - 1 for x in rows]
     steps = [a - b for a, b in zip(cover, cover[1:])]
-    assert min(steps) == pytest.approx(0.00943, abs=5e-5)
-    assert max(steps) == pytest.approx(0.00943, abs=5e-5)
-    assert cover[0] > 0.14 and cover[31] < -0.14
-    # thresholds at VREF = 1.2 V: 1.2 x 1325/732 and 1.2 x 1325/546
+    assert min(steps) == pytest.approx(0.00629, abs=5e-5)
+    assert max(steps) == pytest.approx(0.00629, abs=5e-5)
+    assert cover[0] == pytest.approx(0.1006, abs=5e-4)
+    assert cover[31] == pytest.approx(-0.0943, abs=5e-4)
+    # thresholds at VREF = 1.2 V: 1.2 x 1325/700 and 1.2 x 1325/576
     v = [VREF / x[2] for x in rows]
-    assert v[0] == pytest.approx(2.1721, abs=1e-4)
-    assert v[31] == pytest.approx(2.9121, abs=1e-4)
+    assert v[0] == pytest.approx(2.2714, abs=1e-4)
+    assert v[31] == pytest.approx(2.7604, abs=1e-4)
 
 
 @pytest.mark.parametrize("code,vref,hyst_mv", [
-    # at VREF = 1.2 V: code 0 falls at 2.1721 V and rises at 1.2 x 1297/704 = 2.2108 V
-    (0, 1.2, 38.6), (16, 1.2, 59.9), (31, 1.2, 92.6),
+    # at VREF = 1.2 V: code 0 falls at 2.2714 V and rises at 1.2 x 1297/672 = 2.3161 V
+    (0, 1.2, 44.6), (16, 1.2, 59.9), (31, 1.2, 79.7),
     # trimmed parts (falling threshold 2.50 V): the step scales with VREF / r
-    (0, 1.2 * 732 / 636, 44.5), (31, 1.2 * 546 / 636, 79.5)])
+    (0, 1.2 * 700 / 636, 49.1), (31, 1.2 * 576 / 636, 72.2)])
 def test_hysteresis_at_the_ends(rows, code, vref, hyst_mv):
     _, _, rf, rr = rows[code]
     assert (vref / rr - vref / rf) * 1e3 == pytest.approx(hyst_mv, abs=0.2)

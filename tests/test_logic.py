@@ -58,7 +58,7 @@ def test_bench_tool_exit_and_timeout_fail(tmp_path):
 
 # run_bench.py: the package's LOW_TOP against the ratio table
 def test_package_low_top_known_answer():
-    assert bench.check_package() == 3
+    assert bench.check_package() == 4
     assert bench.package_low_top("package p;\n  localparam int LOW_TOP = 5;\nendpackage\n") == 5
 
 
@@ -74,8 +74,8 @@ def test_package_low_top_missing_or_garbled_fails(text, msg):
 
 def test_stale_package_fails(tmp_path):
     pkg = tmp_path / "trim_table_pkg.sv"
-    pkg.write_text(bench.PKG.read_text().replace("LOW_TOP = 3;", "LOW_TOP = 4;"))
-    with pytest.raises(bench.BenchError, match="LOW_TOP = 4, the ratio table gives 3"):
+    pkg.write_text(bench.PKG.read_text().replace("LOW_TOP = 4;", "LOW_TOP = 3;"))
+    with pytest.raises(bench.BenchError, match="LOW_TOP = 3, the ratio table gives 4"):
         bench.check_package(pkg)
 
 

@@ -23,62 +23,65 @@ def k(r_fall):
 
 
 def test_known_reading_gives_hand_worked_code():
-    # From the table: r_fall(c) = (636 + 6 (16 - c)) / 1325, so r_fall(16) = 0.48,
-    # r_fall(15) = 642/1325, r_fall(14) = 648/1325.  V_read = 2.531 V: VREF_eff =
-    # 2.531 x 0.48 = 1.21488 V; code 15 gives 1.21488 x 1325/642 = 2.5073 V (7.3 mV off),
-    # code 14 gives 2.4841 V (15.9 mV off): code 15, pins 15 XOR 16 = 11111.
-    assert trim.trim_code(2.531, target=trim.TARGET_V) == 15
-    assert trim.pins(15) == "11111"
+    # From the table: r_fall(c) = (636 + 4 (16 - c)) / 1325, so r_fall(16) = 0.48,
+    # r_fall(15) = 640/1325, r_fall(14) = 644/1325.  V_read = 2.531 V: VREF_eff =
+    # 2.531 x 0.48 = 1.21488 V; code 14 gives 1.21488 x 1325/644 = 2.4996 V (0.4 mV off),
+    # code 15 gives 2.5152 V (15.2 mV off), code 13 2.4841 V: code 14, pins 14 XOR 16 = 11110.
+    assert trim.trim_code(2.531, target=trim.TARGET_V) == 14
+    assert trim.pins(14) == "11110"
 
 
 def test_low_reading_moves_the_other_way():
-    # V_read = 2.469 V: VREF_eff = 1.18512 V; code 17 (630/1325) gives 2.4925 V (7.5 mV
-    # off), code 18 (624/1325) 2.5165 V (16.5 mV off): code 17, pins 00001.
-    assert trim.trim_code(2.469, target=trim.TARGET_V) == 17
-    assert trim.pins(17) == "00001"
+    # V_read = 2.469 V: VREF_eff = 1.18512 V; code 18 (628/1325) gives 2.5005 V (0.5 mV
+    # off), code 17 (632/1325) 2.4846 V, code 19 (624/1325) 2.5165 V: code 18, pins 00010.
+    assert trim.trim_code(2.469, target=trim.TARGET_V) == 18
+    assert trim.pins(18) == "00010"
 
 
 def test_readings_near_both_ends_of_the_range():
-    # A high reference: V_read = 2.87 V, VREF_eff = 1.3776 V (14.8 % above 1.2 V);
-    # code 0 (732/1325) gives 2.4936 V, code 1 (726/1325) 2.5142 V: code 0.
-    assert trim.trim_code(2.87, target=trim.TARGET_V) == 0
-    # A low one: V_read = 2.1462 V, VREF_eff = 1.03018 V (14.2 % below); code 31
-    # (546/1325) gives 2.5000 V, code 30 (552/1325) 2.4728 V: code 31.
-    assert trim.trim_code(2.1462, target=trim.TARGET_V) == 31
+    # A high reference: V_read = 2.75 V, VREF_eff = 1.32 V (10.0 % above 1.2 V);
+    # code 0 (700/1325) gives 2.4986 V, code 1 (696/1325) 2.5129 V: code 0.
+    assert trim.trim_code(2.75, target=trim.TARGET_V) == 0
+    # A low one: V_read = 2.2642 V, VREF_eff = 1.08682 V (9.4 % below); code 31
+    # (576/1325) gives 2.5000 V, code 30 (580/1325) 2.4828 V: code 31.
+    assert trim.trim_code(2.2642, target=trim.TARGET_V) == 31
     # The ss_cold offset of the first landing (reading 2.29 V, VREF_eff 1.0992 V):
-    # code 25 (582/1325) gives 2.5025 V, code 24 2.4769 V, code 26 2.5285 V.
-    assert trim.trim_code(2.29, target=trim.TARGET_V) == 25
+    # code 29 (584/1325) gives 2.4939 V, code 28 2.4769 V, code 30 2.5111 V.
+    assert trim.trim_code(2.29, target=trim.TARGET_V) == 29
 
 
-@pytest.mark.parametrize("v", [2.90, 2.95, 2.12, 2.10])
+@pytest.mark.parametrize("v", [2.765, 2.80, 2.25, 2.22])
 def test_readings_just_outside_the_range_are_refused(v):
-    # 2.90 V needs r = 0.5568 (above code 0's 0.5525 by more than half a step of
-    # 0.00453); 2.12 V needs r = 0.4070 (below code 31's 0.4121 by more than half a step)
+    # 2.765 V needs r = 0.5309 (above code 0's 0.5283 by more than half a step of
+    # 0.00302); 2.25 V needs r = 0.4320 (below code 31's 0.4347 by more than half a step)
     with pytest.raises(trim.TrimError, match="out of the trim range"):
         trim.trim_code(v, target=trim.TARGET_V)
 
 
-def test_table_covers_the_reference_from_minus_14_to_plus_15_percent(r_fall):
+def test_table_covers_the_reference_from_minus_9_to_plus_10_percent(r_fall):
     # the reference that each code brings to 2.50 V, against nominal: 2.50 V x r / 1.2 V
     cover = [100 * (2.50 * r / 1.2 - 1) for r in r_fall]
-    assert cover[0] == pytest.approx(15.09, abs=0.01)
+    assert cover[0] == pytest.approx(10.06, abs=0.01)
     assert cover[16] == pytest.approx(0.0, abs=1e-6)
-    assert cover[31] == pytest.approx(-14.15, abs=0.01)
+    assert cover[31] == pytest.approx(-9.43, abs=0.01)
     steps = [a - b for a, b in zip(cover, cover[1:])]
-    assert min(steps) == pytest.approx(0.943, abs=0.001)
-    assert max(steps) == pytest.approx(0.943, abs=0.001)
+    assert min(steps) == pytest.approx(0.629, abs=0.001)
+    assert max(steps) == pytest.approx(0.629, abs=0.001)
 
 
 def test_default_aim_is_10_mv_above_the_threshold():
-    # reading 2.49 V: code 16 gives 2.49 V, code 17 (630/1325) 2.5137 V
+    # reading 2.495 V: code 16 gives 2.495 V, code 17 (632/1325) 2.5108 V
     assert trim.AIM_V == pytest.approx(2.51)
-    assert trim.trim_code(2.49) == 17
-    assert trim.trim_code(2.49, target=trim.TARGET_V) == 16
-    # reading 2.531 V: code 15 gives 2.5073 V (2.7 mV below the aim), code 16 2.531 V
+    assert trim.trim_code(2.495) == 17
+    assert trim.trim_code(2.495, target=trim.TARGET_V) == 16
+    # reading 2.531 V: code 15 gives 2.5152 V (5.2 mV above the aim), code 14 2.4996 V
     assert trim.trim_code(2.531) == 15
-    # a reading above the aim's range is refused at the other edge too
+    assert trim.trim_code(2.531, target=trim.TARGET_V) == 14
+    # a reading that code 31 brings to 2.4971 V: within half a step (8.7 mV) of
+    # 2.50 V, more than that below the aim, so the aim refuses it
+    assert trim.trim_code(2.2615, target=trim.TARGET_V) == 31
     with pytest.raises(trim.TrimError, match="out of the trim range"):
-        trim.trim_code(2.1462 * 2.49 / 2.51)
+        trim.trim_code(2.2615)
 
 
 def test_nominal_reading_keeps_code_16():
@@ -200,10 +203,10 @@ def uniform(tmp_path, hyst_steps, step=0.005):
 
 
 def test_low_top_of_the_committed_table():
-    # r_rise(0) = (732 - 28) / (1325 - 28) = 0.542791; r_fall(c) = (732 - 6c) / 1325:
-    # r_fall(2) = 0.543396 lies above it, r_fall(3) = 0.538868 below, so answers
-    # 1..3 hold VDD under code 0's rising threshold: LOW_TOP = 3
-    assert trim.low_top() == 3
+    # r_rise(0) = (700 - 28) / (1325 - 28) = 0.518119; r_fall(c) = (700 - 4c) / 1325:
+    # r_fall(3) = 0.519245 lies above it, r_fall(4) = 0.516226 below, so answers
+    # 1..4 hold VDD under code 0's rising threshold: LOW_TOP = 4
+    assert trim.low_top() == 4
 
 
 @pytest.mark.parametrize("hyst_steps, want", [

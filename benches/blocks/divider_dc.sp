@@ -5,8 +5,8 @@
 * Parameters (required, from the command line): code (0..31, tap index), hys (0 or 1).
 *   python3 tools/blocksim.py benches/blocks/divider_dc.sp --corner tt --param code=0 --param hys=1
 * r_expect is the table's ratio (kudmon/divider_ratios.csv), typed here from the
-* generator's counts: 1325 units, R_HYS 28, code 16 at 636, 6 units a step.
-.param below={636 + 6*(16 - code)}
+* generator's counts: 1325 units, R_HYS 28, code 16 at 636, 4 units a step.
+.param below={636 + 4*(16 - code)}
 .param r_expect={hys > 0.5 ? (below-28)/(1325-28) : below/1325}
 .include ../trim_pins.spi
 

@@ -1,6 +1,6 @@
 * trim_search_cosim: the trim search on the transistor monitor
 * tester's level, half a code step below the trim's aim (2.51 V)
-.param vtest=2.498271
+.param vtest=2.502156
 .include $ROOT/cells/kudmon.spice
 .include $ROOT/cells/ref_core.spice
 .include $ROOT/cells/divider.spice
