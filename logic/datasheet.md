@@ -27,7 +27,7 @@ In reset the code is 16 (pins 00000) and done is low.
 1. Release rst_n and set settle so that settle clock periods cover the
    divider's and the comparator's response to a code change.
 2. Raise start. The block applies code 0, the lowest threshold.
-3. While start is high, bring VDD to the test level, 2.4983 V (half the
+3. While start is high, bring VDD to the test level, 2.5022 V (half the
    code-16 step below the aim), from above the rising threshold (3.1 V serves).
    This leaves BAD at 0 whatever the part.
 4. Drop start. The search runs; wait for done.
@@ -38,7 +38,7 @@ after the code changed (the two further clocks are the synchroniser's).
 
 | phase | codes | when it ends the search |
 |---|---|---|
-| lowest codes, upward | 0 .. LOW_TOP (0, 1, 2, 3 today) | the first with BAD = 1 is the answer |
+| lowest codes, upward | 0 .. LOW_TOP (0, 1, 2, 3, 4 today) | the first with BAD = 1 is the answer |
 | successive approximation, 5 trials | a safe code 0, then (result OR bit) - 1 | after the fifth trial |
 
 Every trial starts from BAD = 0: the hysteresis switch follows BAD, so a
@@ -56,31 +56,38 @@ If every code's threshold lies above VDD the answer is 0; if none does, 31.
 cells/divider.py computes LOW_TOP from the ratio table it writes
 (kudmon.trim.low_top) and types it into logic/trim_table_pkg.sv, which the
 block, its benches, the flow and the co-simulation read. The bench fails if
-the package does not hold the table's value. With today's table:
+the package does not hold the table's value. With today's table (trim range
+-9.4..+10.1 % of VREF, 4 units of 1325 a code, 0.629 % a step):
 
 | quantity | value |
 |---|---|
-| r_rise(0) = 704/1297 | 0.542791 |
-| r_fall(2) = 720/1325 | 0.543396: above r_rise(0), answer 3 needs the upward phase |
-| r_fall(3) = 714/1325 | 0.538868: below, answer 4 can pass through code 0 |
-| code 0's hysteresis | 1.78 %, 2.13 steps |
-| LOW_TOP | 3 |
+| r_rise(0) = 672/1297 | 0.518119 |
+| r_fall(3) = 688/1325 | 0.519245: above r_rise(0), answer 4 needs the upward phase |
+| r_fall(4) = 684/1325 | 0.516226: below, answer 5 can pass through code 0 |
+| code 0's hysteresis | 1.93 %, 3.37 steps |
+| LOW_TOP | 4 |
 
 A narrower trim range with the same 5-bit code makes the steps smaller and
-LOW_TOP larger: about 3.4 steps and LOW_TOP = 4 at +-10 %, 4.1 steps and
-LOW_TOP = 5 at +-8 %.
+LOW_TOP larger: the earlier range, -14.2..+15.1 % at 0.943 % a step, had
+2.13 steps and LOW_TOP = 3; a copy of the divider at +8.4..-7.9 % gave 4.1
+steps and LOW_TOP = 5 (doc/design_review.rst, N9).
 
 ## Results
 
 | check | how | result |
 |---|---|---|
-| search against kudmon/trim.py | logic/tb/tb_trim_search.sv, 312 cases from logic/tb/make_cases.py | failures = 0 |
+| search against kudmon/trim.py | logic/tb/tb_trim_search.sv, 312 cases from logic/tb/make_cases.py | failures = 0 (LOW_TOP 4) |
 | reset | logic/tb/tb_reset.sv, outputs at every clock from reset on | unknown_outputs = 0 |
 | routing DRC, antenna, flow's slew/cap/fanout/timing counts | logic/flow.py, stock OpenROAD flow, sky130hd | violations = 0 |
-| setup slack, 20 ns clock, 5 % derate | OpenSTA, ss 100 C 1.60 V / ff -40 C 1.95 V | 10.00 ns / 14.11 ns |
-| hold slack, 5 % derate | same | 0.97 ns / 0.16 ns |
-| area | die / standard cells | 8,212 um^2 / 3,287 um^2 |
-| on the transistor monitor, tt | logic/cosim/run_cosim.py: Icarus in ngspice (d_cosim), schematic blocks | code 15, falling threshold 2.5045 V (+0.18 %); trim.py from the code-16 reading 2.5273 V: 15 |
+| setup slack, 20 ns clock, 5 % derate | OpenSTA, ss 100 C 1.60 V / ff -40 C 1.95 V | 10.09 ns / 14.16 ns |
+| hold slack, 5 % derate | same | 1.04 ns / 0.17 ns |
+| area | die / standard cells | 8,173 um^2 / 3,222 um^2 |
+| on the transistor monitor, tt | logic/cosim/run_cosim.py: Icarus in ngspice (d_cosim), schematic blocks | code 13, falling threshold 2.4990 V (-0.04 %); trim.py from the code-16 reading 2.5469 V: 14 |
+
+The benches ran through `signoff sim signoff/kudmon.toml logic`, the flow
+through `make flow` and the co-simulation through `make logic-cosim`, all on
+the table of -9.4..+10.1 %. The same bench with LOW_TOP held at 3 gives 3
+failures on this table.
 
 The bench's cases put the aim at code c + 0.05 and c + 0.95 for every code
 (with VREF + Vos offsets of -5, 0 and +5 mV) and must match trim.py exactly;
@@ -89,8 +96,18 @@ with BAD toggling around the sample (both orders), and where VDD lies 0.05
 of a step above a code's threshold (the lowest VDD for its answer, which
 code 0 must still clear), one code either way is allowed, and each answer
 must also match a reference search that takes bad as it stood two clocks
-before the sample. Four cases outside the trim range check the ends. In the co-simulation BAD settled within 0.16 us of each code
-change with a 9.8 mV overdrive at TAP; it ran with 32 us per trial.
+before the sample. Four cases outside the trim range check the ends.
+
+In the co-simulation BAD settled within 0.33 us of each code change; it ran
+with 32 us per trial. The search and trim.py differ there by one code: at
+code 13, TAP sat 2.0 mV under VREF at the tester's 2.5022 V (a copy of the
+deck that also saves TAP, VREF and BAD), so the search kept 13, while the
+threshold deck reads code 13 at 2.4990 V on its falling ramp. VREF sits
+about 1.5 mV lower on that ramp than at DC (doc/design_review.rst, M2), so
+the reading, and the thresholds that trim.py predicts from it, lie about
+3 mV below those that the search meets at DC: a fifth of the 15.7 mV step
+(an eighth of the earlier 23.6 mV). At DC, code 13's threshold lies on
+the tester's level, the case where the bench allows either neighbour.
 
 ![trim_search routed, sky130hd](trim_search_layout.png)
 
