@@ -37,9 +37,12 @@ run outside CI.
        the table with (1-k)/(1-k/r).
      - tests/test_divider_ratios.py; function.hyst_mv; block bench
        divider_hys at codes 0, 16, 31.
-     - Met: 61.8..64.1 mV (signoff run). Codes 0/16/31 at ss_cold: 43.8,
-       58.9, 78.2 mV (block bench divider_hys); at VREF = 1.2 V, code 31 by
-       the ratio formula gives 92.6 mV, a trimmed part 79.5 mV.
+     - Met: 61.8..64.1 mV (signoff run). A trimmed part at codes 0/16/31,
+       on the trim range of -9.4..+10.1 %: 47.5..48.4, 57.9..58.9,
+       69.9..71.1 mV over tt, ss_cold and ff_hot (block bench divider_hys,
+       TAP's step over r_rise; 43.1..43.8, 57.9..58.9, 76.9..78.2 mV on the
+       earlier range); by the ratio formula a trimmed part at code 31 gives
+       72.2 mV, and at VREF = 1.2 V 79.7 mV.
    * - DR2
      - Start-up at tramp = 10 us: R_G of 22 Mohm without M6 has a
        distributed tau of about 30 us.
@@ -55,8 +58,11 @@ run outside CI.
      - Binary tree of native pass devices, gates from each TRIM bit and its
        local inverter.
      - step.assert_ns; block bench divider_step at ss_cold, every code.
-     - TAP within 5 mV of final 20 ns after the edge at every code, the worst
-       code 2 at -4.7 mV (block bench divider_step, ss_cold). assert_ns
+     - TAP within 5 mV of final 20 ns after the edge at every code: the
+       worst -3.5 mV (code 4, ss_cold), +2.7 mV (code 7, ff_hot), +1.5 mV
+       (code 23, tt), settled within 16.7 ns of the edge's start (block
+       bench divider_step, every code, on the trim range of -9.4..+10.1 %;
+       -4.7, +3.5, +1.9 mV and 19.5 ns on the earlier range). assert_ns
        248..359 ns (signoff run).
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
@@ -180,6 +186,8 @@ run outside CI.
      - Mismatch from the mirror, amplified, outruns the trim range.
      - B
      - Trim range -14.2..+15.1 % (cells/divider.py); mirror units 4/8.
+       The range has since been narrowed to -9.4..+10.1 % for a reference
+       spread of about 1.3 % (R12).
      - vth_fall_mismatch; make ref-mc.
      - No untrimmable run (was 20 of 96); 3 of 96 outside by up to 2.1 mV
        (signoff run). sigma(VREF)/mean 5.52 % at 27 C over 300 samples,
@@ -266,15 +274,19 @@ run outside CI.
      - The trim search depends on its history.
      - B
      - Every trial from BAD = 0: code 0 before each approximation trial,
-       and codes 0..LOW_TOP (3) tried first, upward (code 0 cannot clear a
+       and codes 0..LOW_TOP (4) tried first, upward (code 0 cannot clear a
        BAD that they set: doc/failures.md 51, N9); VDD half a step below
        2.50 V; the bench's model has the hysteresis.
      - logic.failures: 312 cases, crossings at c + 0.05 and c + 0.95 with
        -5/0/+5 mV offsets, noise near a step in both orders, VDD just above
        each code; the planted unsynchronised-bad fault.
-     - Met: 0 failures, 0 unknown outputs (signoff sim logic); the fault
-       gives 126 failures. On the transistor monitor at tt (make
-       logic-cosim, d_cosim, schematic blocks): code 15, threshold 2.5045 V.
+     - Met: 0 failures, 0 unknown outputs (signoff sim logic, on the trim
+       range of -9.4..+10.1 %); the planted unsynchronised-bad fault gives
+       128 (the bench by hand on a patched copy; 126 on the earlier range). On the transistor monitor at tt (make
+       logic-cosim, d_cosim, schematic blocks): code 13, threshold
+       2.4990 V; trim.py gives 14 from the reading, which VREF's ramp
+       offset (M2) puts about 3 mV below the search's DC thresholds, a
+       fifth of the step (logic/datasheet.md).
    * - V4
      - Matching bought with area stops the 1 ms start at ss -40 C.
      - L
@@ -357,7 +369,8 @@ Review of the model and logic landing (M1 to M5)
        (3 of 96).
      - L
      - The production trim aims at 2.51 V at 27 C (kudmon/trim.py); the
-       trim search's tester level follows (2.4983 V). A change to the plan,
+       trim search's tester level follows (2.5022 V, half the code-16
+       step below the aim, on the trim range of -9.4..+10.1 %). A change to the plan,
        which had the trim aim at 2.50 V.
      - vth_fall_mismatch; tests/test_trim.py; the logic bench against
        trim.py.
@@ -402,11 +415,24 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        or 4/16 cut the spread by 25 or 40 %, and the wider M_C that pays
        for their start adds 40 to 130 mV of VREF sag on the 3.3 -> 2.3 V
        step (doc/failures.md 56). The nominal curvature narrowed instead:
-       a quarter segment of R_G (57).
-     - vth_fall_mismatch; make ref-mc.
-     - Open: 90 of 96 runs within 2.4652..2.5374 V; 6 give no figure, their
-       27 C readings outside the trim range (samples 6 and 7; signoff run,
-       signoff/pending).
+       a quarter segment of R_G (57). The trim range narrowed with the
+       spread, for a reference core with sigma(VREF) about 1.3 % that lands
+       separately: -9.4..+10.1 % of VREF at 0.629 % (15.7 mV at 2.50 V) a
+       code, 4 of the string's 1325 units (cells/divider.py); LOW_TOP 4
+       (N9).
+     - vth_fall_mismatch; make ref-mc; block benches divider_dc,
+       divider_hys and divider_step at tt, ss_cold and ff_hot; logic_bench.
+     - Open: on the earlier range, 90 of 96 runs within 2.4652..2.5374 V; 6
+       give no figure, their 27 C readings outside the trim range (samples
+       6 and 7; signoff run, signoff/pending). vth_fall_mismatch is not yet
+       run on the narrowed range: with the current core's 5.5 %, parts
+       9.4..14.2 % low or 10.1..15.1 % high, trimmable before, now lie
+       outside it, so the row waits for the new core. The
+       divider on the narrowed range: ratios within 56 ppm of the table
+       with HYS = 0 (with HYS = 1 the switch's R_on, 1.2..2.1 % of R_HYS,
+       adds up to 614 ppm), TAP within 3.5 mV of final 20 ns after the 3.3 -> 2.3 V step
+       at every code (was 4.7), a trimmed part's hysteresis 47.5..71.1 mV
+       from code 0 to 31 (was 43.1..78.2) (block benches, DR1, DR3).
    * - R13
      - The R_B short leaves no started state, so no figure of the model
        moves.
@@ -469,9 +495,13 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        with the table, and its cases put VDD 0.05 step above each code's
        threshold, where code 0 clears least.
      - logic_bench; tests/test_trim.py, tests/test_logic.py.
-     - Met: LOW_TOP 3, 0 failures (logic_bench). Copies of the divider at
-       +10.1..-9.4 % and +8.4..-7.9 %: LOW_TOP 4 and 5, 0 failures; with
-       LOW_TOP held at 3 they give 3 and 33 failures.
+     - Met on the narrowed table (-9.4..+10.1 %, 0.629 % a code, code 0's
+       hysteresis 3.37 steps): LOW_TOP 4 from cells/divider.py, 0 failures
+       and 0 unknown outputs (signoff sim logic); with LOW_TOP held at 3 the
+       same bench gives 3 failures. The flow rerun on it: 0 violations
+       (make flow). On the earlier range (-14.2..+15.1 %) LOW_TOP was 3; a
+       copy of the divider at +8.4..-7.9 % gives LOW_TOP 5, 0 failures, and
+       33 failures with LOW_TOP held at 3.
 
 Crossings
 ---------

@@ -69,6 +69,15 @@ test` prints.
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
 | flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
 
+The trim range of that run was -14.2..+15.1 % of VREF at 0.943 % a code.
+It is now -9.4..+10.1 % at 0.629 % a code (15.7 mV at 2.50 V; thresholds
+at VREF = 1.2 V from 2.271 V at code 0 to 2.760 V at code 31), sized for a
+reference core with sigma(VREF) about 1.3 % that lands separately; the trim
+search's LOW_TOP is 4. On it, logic_bench and logic_reset give 0 and 0
+(`signoff sim signoff/kudmon.toml logic`) and the flow 0 violations (make
+flow); the trimmed rows above have not been rerun, and vth_fall_mismatch
+waits for the new core (doc/datasheet.md, Production trim).
+
 The open rows with out_of_reach in the lock cannot yet stand at a release:
 signoff reads each out_of_reach entry as the path of a record, and the
 lock's entries are sentences (signoff/pending). A brown-out held at 1.4 to
