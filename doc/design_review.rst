@@ -349,9 +349,9 @@ Review of the model and logic landing (M1 to M5)
        abs(Z)^2), counted twice; an unbounded one stops the record
        (doc/failures.md 50).
      - make model-records.
-     - Filtered noise 335, 276, 407 uV rms (tt, ss_cold, ff_hot; lower
-       than before the 7 pF VREF capacitor of R11), margin at 2.7 V 182..264
-       sigma: 10^-7176 false trips a year or fewer (model estimate from
+     - Filtered noise 335, 275, 407 uV rms (tt, ss_cold, ff_hot; lower
+       than before the 7 pF VREF capacitor of R11), margin at 2.7 V 183..263
+       sigma: 10^-7227 false trips a year or fewer (model estimate from
        .noise, make model-records).
    * - M4
      - RST_N released at VDD = 1.02 V on the 1 ms ramp down at ss_cold
