@@ -75,8 +75,12 @@ at VREF = 1.2 V from 2.271 V at code 0 to 2.760 V at code 31), sized for a
 reference core with sigma(VREF) about 1.3 % that lands separately; the trim
 search's LOW_TOP is 4. On it, logic_bench and logic_reset give 0 and 0
 (`signoff sim signoff/kudmon.toml logic`) and the flow 0 violations (make
-flow); the trimmed rows above have not been rerun, and vth_fall_mismatch
-waits for the new core (doc/datasheet.md, Production trim).
+flow). The trimmed rows above have not been rerun through `signoff run`;
+the datasheet plots' runs on the new table (make plots, no mismatch) give
+vth_fall 2.484..2.518 V over the corners at -40..105 C and an assert delay
+of 450 ns at ss_cold, where the nominal part now trims to code 15 (359 ns at
+code 16; doc/datasheet.md, Results). vth_fall_mismatch waits for the new
+core.
 
 The open rows with out_of_reach in the lock cannot yet stand at a release:
 signoff reads each out_of_reach entry as the path of a record, and the

@@ -73,6 +73,29 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 Source: signoff run signoff/kudmon.toml on commit a304519 (31 min on 8 cores beside other runs): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
+That run had the earlier trim range, -14.2..+15.1 % of VREF at 0.943 % a
+code. The range is now -9.4..+10.1 % at 0.629 % a code (Production trim);
+the rows that use the trimmed code (vth_fall, vth_fall_mismatch,
+assert_delay, droop_no_reset) have not been rerun through `signoff run` on
+it; the rows at code 16 keep that code's ratio, which did not move. What was
+rerun on it: logic_bench and logic_reset (0, 0; signoff sim logic,
+LOW_TOP 4), the flow (Trim search in logic), and the plots below (make
+plots), whose runs give:
+
+| figure, trimmed code, no mismatch | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim code from the 27 C reading | 14 | 15 | 12 |
+| vth_fall at -40, -10, 27, 60, 105 C | 2.5021..2.5139 V | 2.4841..2.5060 V | 2.5028..2.5177 V |
+| assert_delay, 3.3 -> 2.3 V step | 309 ns | 450 ns | not run |
+| droop_no_reset, RST_N min | 2.86 V | not run | not run |
+
+At ss_cold the step's delay depends on the code: the step deck through
+`signoff sim` at ss_cold gives 361, 450, 359 and 436 ns at codes 14, 15, 16
+and 17. At code 15 BAD rises 14 ns later than at code 16 (TAP's overdrive
+against the sagging VREF is about 7 mV smaller) and the deglitch then sets
+76 ns later; the earlier plots' 364 ns was at code 16. The nominal ss_cold
+part keeps 50 ns of the 500 ns limit.
+
 ## Main curves
 
 Each plot is drawn by doc/plots.py (`make plots`) from runs that it makes
@@ -112,17 +135,19 @@ corner; the row model_agreement holds it within 5 mV of the whole monitor.
 Records too long for CI use it (`make model-records`, runs/model_records.csv,
 with the trim's 2.51 V aim; model estimates from block runs on the
 schematic, 40 reference samples, 24 comparator copies and 16 divider copies
-with mismatch, noise from .noise at 2.7 V):
+with mismatch, noise from .noise at 2.7 V; on the trim range of
+-9.4..+10.1 %, which puts the nominal part at code 13, 15 and 11 at tt,
+ss_cold and ff_hot):
 
 | corner | T | sigma after trim | 3.5 sigma | drift from 27 C | false trips a year (log10) | margin at 2.7 V |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 10.1 mV | 35.5 mV | -5.8 mV | | |
-| tt | 105 C | 9.9 mV | 34.7 mV | -11.0 mV | | |
-| tt | 27 C | | | | -10410 | 73.4 mV, 219 sigma |
-| ss_cold | -40 C | 10.5 mV | 36.8 mV | +0.5 mV | -15070 | 72.7 mV, 264 sigma |
-| ss_cold | 105 C | 10.3 mV | 35.9 mV | -18.4 mV | | |
-| ff_hot | -40 C | 9.9 mV | 34.5 mV | -13.8 mV | | |
-| ff_hot | 105 C | 9.7 mV | 33.9 mV | -1.5 mV | -7176 | 74.0 mV, 182 sigma |
+| tt | -40 C | 9.0 mV | 31.5 mV | -5.8 mV | | |
+| tt | 105 C | 8.8 mV | 30.6 mV | -11.0 mV | | |
+| tt | 27 C | | | | -10426 | 73.4 mV, 219 sigma |
+| ss_cold | -40 C | 9.4 mV | 33.0 mV | +0.5 mV | -15046 | 72.5 mV, 263 sigma |
+| ss_cold | 105 C | 9.2 mV | 32.1 mV | -18.5 mV | | |
+| ff_hot | -40 C | 8.7 mV | 30.4 mV | -13.7 mV | | |
+| ff_hot | 105 C | 8.5 mV | 29.8 mV | -1.5 mV | -7227 | 74.3 mV, 183 sigma |
 
 The false-trip rate is an estimate from .noise (ngspice has no periodic
 noise analysis and its devices are silent in transient): the noise at TAP
@@ -134,8 +159,11 @@ nfet_g5v0d10v5 sits fully on in series with TAP at 2.7 V (the hysteresis
 switch is off, the mux is native); the ones that couple to TAP through the
 code MIMs, and at ss -40 C the native mux, read negative, as this kit gives
 fully-on devices, and are replaced by a stated bound (doc/failures.md 50).
-The sigma after trim is mostly the code step's rounding (6.8 mV); the drift
-column is the nominal part's, which the trim's 2.51 V aim centres.
+The sigma after trim is the code step's rounding (4.5 mV; 6.8 mV on the
+earlier range, where the same records read 9.7..10.5 mV), the reference's
+PTAT residual after the 27 C trim (about 7 mV at the threshold) and the
+divider's ratio mismatch (about 3.3 mV); the drift column is the nominal
+part's, which the trim's 2.51 V aim centres.
 
 ## Release after a brown-out
 
@@ -175,21 +203,38 @@ You trim each part once, at 27 C:
    or slower) from 3.1 V and read VDD where RST_N falls: the reading V_read.
 2. Run `python3 -m kudmon.trim V_read`. It prints the code c whose
    threshold V_read x r(16) / r(c) is nearest the aim, 2.51 V, and the pin
-   levels. A reading outside about 2.14..2.90 V is refused: the part lies
+   levels. A reading outside about 2.27..2.77 V is refused: the part lies
    outside the trim range.
 3. Program the pins (bit 4 inverted).
 
+The trim range, from the divider's ratio table (kudmon/divider_ratios.csv,
+which cells/divider.py writes with the netlist):
+
+| quantity | value |
+|---|---|
+| codes | 0..31, 4 of the string's 1325 units a code |
+| code step | 0.629 % of VREF: 15.7 mV at the 2.50 V threshold |
+| reference that a code brings to 2.50 V | code 0: 10.1 % above nominal; code 31: 9.4 % below |
+| falling threshold at VREF = 1.2 V | code 0: 2.271 V; code 16: 2.500 V; code 31: 2.760 V |
+| readings that trim (aim 2.51 V) | about 2.27..2.77 V |
+| hysteresis of a trimmed part | code 0: 47.5..48.4 mV; code 16: 57.9..58.9 mV; code 31: 69.9..71.1 mV |
+
+The hysteresis row is the divider's alone: TAP's step when HYS rises, over
+r_rise, at tt, ss_cold and ff_hot (block bench divider_hys). The range is
+sized for a reference with sigma(VREF) about 1.3 %, which this version does
+not have yet: the current core's is 5.5 % (Not met, vth_fall_mismatch).
+
 The aim lies 10 mV above 2.50 V on purpose. The threshold drifts from 27 C
-with the reference's curvature: 1.5..18.4 mV down at 105 C and -13.8..+0.5
+with the reference's curvature: 1.5..18.5 mV down at 105 C and -13.7..+0.5
 mV at -40 C over the corners (model records, runs/model_records.csv, on the
 current core), so a 27 C aim 10 mV high centres the drift. What the trim leaves is that drift, the
 mismatch part of it (a PTAT-shaped residual, dV (T - T0)/T0 of the error
-trimmed), and the rounding to a code step (0.94 %, about 24 mV).
+trimmed), and the rounding to a code step (0.63 %, about 16 mV).
 
 ## Trim search in logic
 
 If your tester has no fast VDD reading, logic/trim_search.sv finds the same
-code from the comparator's decision BAD: you hold VDD at 2.4983 V, half a
+code from the comparator's decision BAD: you hold VDD at 2.5022 V, half a
 code step below the aim, and it searches for the smallest code whose
 threshold lies above VDD. Every trial starts from BAD = 0, so that each
 decision is a falling threshold. logic/datasheet.md has its ports, the
@@ -197,10 +242,10 @@ sequence and its results:
 
 | check | run | result |
 |---|---|---|
-| search against kudmon/trim.py, 312 cases | Icarus bench (signoff sim logic) | 0 failures |
+| search against kudmon/trim.py, 312 cases, LOW_TOP 4 | Icarus bench (signoff sim logic) | 0 failures |
 | reset test | Icarus bench (signoff sim logic) | 0 unknown outputs |
-| routed on sky130hd, 20 ns clock, 5 % derate | stock OpenROAD flow (signoff sim flow) | 0 violations; setup slack 10.00 ns, hold slack 0.158 ns (worst of ss 100 C 1.60 V and ff -40 C 1.95 V) |
-| on the transistor monitor, tt | make logic-cosim (d_cosim, schematic blocks) | code 15, threshold 2.5045 V (+0.18 % of 2.50 V) |
+| routed on sky130hd, 20 ns clock, 5 % derate | stock OpenROAD flow (make flow) | 0 violations; setup slack 10.09 ns, hold slack 0.166 ns (worst of ss 100 C 1.60 V and ff -40 C 1.95 V) |
+| on the transistor monitor, tt | make logic-cosim (d_cosim, schematic blocks) | code 13, threshold 2.4990 V (-0.04 % of 2.50 V); trim.py gives 14 from the same part's reading (logic/datasheet.md says why) |
 
 ## Layout
 
@@ -218,7 +263,7 @@ run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
-| vth_fall_mismatch | 6 of 96 runs give no figure; the other 90 lie within 2.4652..2.5374 V | the 27 C readings of two samples (VREF 16.6 % low, 13 % high) lie outside the trim range, -14.2..+15.1 % of VREF: the PMOS mirror's spread, sigma(VREF) 5.5 % (make ref-mc, 300 samples, on the core before doc/failures.md 56; 40 samples read 4.13 % before and 4.14 % after), against the plan's 1.5 % (doc/failures.md 42, 52, 56, 57) |
+| vth_fall_mismatch | 6 of 96 runs give no figure; the other 90 lie within 2.4652..2.5374 V (signoff run on a304519, with the earlier trim range) | the 27 C readings of two samples (VREF 16.6 % low, 13 % high) lay outside that range, -14.2..+15.1 % of VREF: the PMOS mirror's spread, sigma(VREF) 5.5 % (make ref-mc, 300 samples, on the core before doc/failures.md 56; 40 samples read 4.13 % before and 4.14 % after), against the plan's 1.5 % (doc/failures.md 42, 52, 56, 57). The range is now -9.4..+10.1 %, sized for a core with sigma(VREF) about 1.3 %: on the current core, parts 9.4..14.2 % low or 10.1..15.1 % high, trimmable before, now lie outside it; the row has not been run on it |
 | ramp_release_10us | 951..1007 mV late, released 79..345 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/failures.md 5, 28, 42, 55, 56) |
 | startup_10us | VREF 90..98 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
 | assert_delay_fast (stretch) | 237..364 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
