@@ -33,7 +33,12 @@ corrected for the estimated stray capacitance that the string, the mux and
 the hysteresis switch hang on the nodes.  The taps between are resistive
 (sections of about 13 kohm).  TAP's own load (the comparator's input and the
 selected path) is balanced by MIMs from TAP to VDD and to the complements
-of the code bits, which together split it as r_fall(c) at every code.
+of the code bits, which together split it as r_fall(c) at every code.  At 4
+units a step, bits 0 and 1 want 1.2 and 2.4 fF, under the kit's smallest
+MIM (2.6 fF), so by the stray estimates TAP's split is up to 2.5 mV per
+volt of step off at some codes; TAP still comes within 5 mV of final by
+17 ns after the edge starts at every code (benches/blocks/divider_step.sp,
+ss_cold).
 
 Hysteresis, held like the taps: part of each held node's upper MIM (and of
 TAP's) goes to nh, the local inverse of HYS, instead of VDD.  While HYS = 0
