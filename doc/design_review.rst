@@ -7,7 +7,8 @@ while building the first cut (K1..K3), the cases of a second reading of the
 plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
 review of the third version of the plan (V1..V5), the findings of the
 model and logic landing (M1..M5) and the review of the corners, layout,
-model and logic landings and of the next work (R11..R14, N1..N3, N9) follow in
+model and logic landings and of the next work (R11..R14, N1..N3, N9) and the
+review of the reference-start landing (R15..R17) follow in
 the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
@@ -189,10 +190,9 @@ run outside CI.
        The range has since been narrowed to -9.4..+10.1 % for a reference
        spread of about 1.3 % (R12).
      - vth_fall_mismatch; make ref-mc.
-     - No untrimmable run (was 20 of 96); 3 of 96 outside by up to 2.1 mV
-       (signoff run). sigma(VREF)/mean 5.52 % at 27 C over 300 samples,
-       against the 1.5 % budget (was 11.1 %); no sample crosses more than
-       once at -40, 27 or 105 C (was 56 of 300 at -40 C) (make ref-mc).
+     - RUN_R3 sigma(VREF)/mean 1.31 % at 27 C over 300 samples, within
+       the 1.5 % budget (was 5.52, and 11.1 before that; R17); no sample
+       crosses more than once at -40, 27 or 105 C (make ref-mc).
    * - R4
      - Release needs a reference that has current and headroom.
      - B
@@ -295,8 +295,10 @@ run outside CI.
      - startup at 1 ms; vth_fall_mismatch.
      - The 1 ms start at ss_cold met with the escape current grown four
        times (R11); the gate line's 1.2..1.6 pF is over the 0.8 pF budget
-       and within it grown with the escape current (make ref-start). VREF's spread is
-       unchanged at 5.5 % (R3, R12).
+       and within it grown with the escape current (make ref-start). VREF's
+       spread is now 1.31 % (make ref-mc) with the start at 539 us: bought
+       with the loop's gain and the units' inversion level at the same
+       gate area, not with area (R17).
    * - V5
      - REF_OK would switch off the fast clear after a droop.
      - M
@@ -422,13 +424,7 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        (N9).
      - vth_fall_mismatch; make ref-mc; block benches divider_dc,
        divider_hys and divider_step at tt, ss_cold and ff_hot; logic_bench.
-     - Open: on the earlier range, 90 of 96 runs within 2.4652..2.5374 V; 6
-       give no figure, their 27 C readings outside the trim range (samples
-       6 and 7; signoff run, signoff/pending). vth_fall_mismatch is not yet
-       run on the narrowed range: with the current core's 5.5 %, parts
-       9.4..14.2 % low or 10.1..15.1 % high, trimmable before, now lie
-       outside it, so the row waits for the new core. The
-       divider on the narrowed range: ratios within 56 ppm of the table
+     - RUN_R12 The divider on the narrowed range: ratios within 56 ppm of the table
        with HYS = 0 (with HYS = 1 the switch's R_on, 1.2..2.1 % of R_HYS,
        adds up to 614 ppm), TAP within 3.5 mV of final 20 ns after the 3.3 -> 2.3 V step
        at every code (was 4.7), a trimmed part's hysteresis 47.5..71.1 mV
@@ -502,6 +498,56 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        (make flow). On the earlier range (-14.2..+15.1 %) LOW_TOP was 3; a
        copy of the divider at +8.4..-7.9 % gives LOW_TOP 5, 0 failures, and
        33 failures with LOW_TOP held at 3.
+
+Review of the reference-start landing (R15 to R17)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 4 24 18 20
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+     - Result now
+   * - R15
+     - A brown-out to 1.4..1.7 V releases the reset: REF_OK's headroom
+       test passes again below 1.62 V at tt.
+     - B
+     - None yet: the matching work came first, as the fix asks. The new
+       core's units need 0.12 V more headroom, which moves REF_OK's rise at
+       105 C up by about 0.12 V (doc/failures.md 62).
+     - make brownout; make ref-refok.
+     - Open (signoff/pending, brownout).
+   * - R16
+     - The lock's out-of-reach entries were sentences, not records.
+     - B
+     - The lock copied again; one record a file, doc/out_of_reach/start_1..4.md
+       (change, run, figure; the analysis in start_1.md), from
+       doc/failures.md 5, 28, 42, 55 and 56.
+     - signoff run (spec).
+     - ramp_release_10us and startup_10us reported unmet and out of reach
+       (RUN_R16).
+   * - R17
+     - The spread is amplified by the loop: sigma(VREF) 5.5 %.
+     - L
+     - The shares first (doc/failures.md 61: the mirror is 99 % of the
+       variance, a loop gain V_S1 / (V_S1 - V_S2) of 7.1 on units at gm/I
+       13.2 /V). Then V_S1 from 0.50 to 0.22 V at the same I_N1 (M5
+       0.42/2.8, R_A/R_B 12/4 segments of 151 um: gain 3.4), units 1.5/20
+       at the same area (gm/I 5.5 /V), and M_C's and M_C2's gates on R_G's
+       tap G4, so that M_C stays saturated at 2.3 V and the sag falls at
+       its cause (62, six attempts). The trim range narrowed with the
+       spread (R12, N9).
+     - make ref-shares; make ref-mc; make ref-forced; tools/ref_start.py
+       --ramp 1m and ref_core_step on the extracted core; vth_fall_mismatch;
+       make trim-mc.
+     - sigma(VREF) 1.31 % over 300 samples (make ref-mc), 1.33 % from the
+       shares; t_ok 539 us, t99 567 us (was 557, 611); sag 66/60/72 mV (was
+       72/68/79); 30 of 30 samples cross once at ss -40 C.
+       RUN_R17
 
 Crossings
 ---------

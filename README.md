@@ -141,7 +141,7 @@ Other targets:
 | make model-records | the model's records: false trips at 2.7 V and the trimmed spread at each corner (runs/model_records.csv) |
 | make logic, make flow | the trim search's Icarus benches; its OpenROAD flow (sky130hd) |
 | make logic-cosim | the trim search on the transistor monitor at tt through ngspice's d_cosim |
-| make plots | the datasheet's plots (doc/plots.py) |
+| make plots | the datasheet's plots (doc/plots.py; needs matplotlib, which CI does not install) |
 | make logic-png | the trim search's layout picture from the flow's report |
 
 ## Layout of the tree

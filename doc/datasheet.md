@@ -136,18 +136,18 @@ Records too long for CI use it (`make model-records`, runs/model_records.csv,
 with the trim's 2.51 V aim; model estimates from block runs on the
 schematic, 40 reference samples, 24 comparator copies and 16 divider copies
 with mismatch, noise from .noise at 2.7 V; on the trim range of
--9.4..+10.1 %, which puts the nominal part at code 13, 15 and 11 at tt,
-ss_cold and ff_hot):
+-9.4..+10.1 % and the reference core of doc/failures.md 62, which puts the
+nominal part at code 11, 12 and 10 at tt, ss_cold and ff_hot):
 
 | corner | T | sigma after trim | 3.5 sigma | drift from 27 C | false trips a year (log10) | margin at 2.7 V |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 9.0 mV | 31.5 mV | -5.8 mV | | |
-| tt | 105 C | 8.8 mV | 30.6 mV | -11.0 mV | | |
-| tt | 27 C | | | | -10426 | 73.4 mV, 219 sigma |
-| ss_cold | -40 C | 9.4 mV | 33.0 mV | +0.5 mV | -15046 | 72.5 mV, 263 sigma |
-| ss_cold | 105 C | 9.2 mV | 32.1 mV | -18.5 mV | | |
-| ff_hot | -40 C | 8.7 mV | 30.4 mV | -13.7 mV | | |
-| ff_hot | 105 C | 8.5 mV | 29.8 mV | -1.5 mV | -7227 | 74.3 mV, 183 sigma |
+| tt | -40 C | 5.6 mV | 19.6 mV | -4.8 mV | | |
+| tt | 105 C | 5.6 mV | 19.6 mV | -10.2 mV | | |
+| tt | 27 C | | | | -26657 | 74.3 mV, 350 sigma |
+| ss_cold | -40 C | 5.7 mV | 19.8 mV | +0.1 mV | -37000 | 73.8 mV, 413 sigma |
+| ss_cold | 105 C | 5.7 mV | 19.8 mV | -17.7 mV | | |
+| ff_hot | -40 C | 5.5 mV | 19.4 mV | -11.2 mV | | |
+| ff_hot | 105 C | 5.6 mV | 19.5 mV | +0.4 mV | -19555 | 74.7 mV, 300 sigma |
 
 The false-trip rate is an estimate from .noise (ngspice has no periodic
 noise analysis and its devices are silent in transient): the noise at TAP
@@ -159,11 +159,12 @@ nfet_g5v0d10v5 sits fully on in series with TAP at 2.7 V (the hysteresis
 switch is off, the mux is native); the ones that couple to TAP through the
 code MIMs, and at ss -40 C the native mux, read negative, as this kit gives
 fully-on devices, and are replaced by a stated bound (doc/failures.md 50).
-The sigma after trim is the code step's rounding (4.5 mV; 6.8 mV on the
-earlier range, where the same records read 9.7..10.5 mV), the reference's
-PTAT residual after the 27 C trim (about 7 mV at the threshold) and the
-divider's ratio mismatch (about 3.3 mV); the drift column is the nominal
-part's, which the trim's 2.51 V aim centres.
+The sigma after trim is mostly the code step's rounding (4.5 mV; 6.8 mV
+on the earlier range) and the divider's ratio mismatch (about 3.3 mV); the
+reference's PTAT residual after the 27 C trim is now about 1 mV at the
+threshold (0.4..0.6 mV of VREF; about 7 mV on the earlier core, whose
+records read 9.7..10.5 mV); the drift column is the nominal part's, which
+the trim's 2.51 V aim centres.
 
 ## Release after a brown-out
 

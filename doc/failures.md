@@ -609,3 +609,25 @@ command's single-bench run on the schematic.
     18 made REF_OK pass at 1.38..1.61 V with VREF at 0.48..1.02 V at all
     nine points, the low-supply pass of 59 everywhere. R_OK is kept; its
     rework belongs with the brown-out's (signoff/pending, brownout).
+
+## The narrowed trim range
+
+63. **The trim search on the transistor monitor picks one code below the
+    production trim (tt, make logic-cosim, schematic blocks, the core
+    before 62).** The search found code 13 (2.4990 V); trim.py gives 14
+    from the same part's reading, 2.5469 V. Cause: the reading is taken on
+    the threshold deck's falling ramp, where VREF sits about 1.5 mV below
+    its DC value (49), so trim.py's predicted thresholds lie about 3 mV
+    below those that the search meets at DC: a fifth of the new 15.7 mV
+    step (an eighth of the old one), and code 13's DC threshold sits on the
+    tester's level. Open: lower the tester's level by that offset, or
+    correct the reading for VREF's ramp error before trim.py picks a code,
+    then rerun make logic-cosim.
+64. **The assertion delay at ss_cold depends on the code (signoff sim
+    step at ss_cold, the core before 62, the narrowed range).** Codes 14,
+    15, 16 and 17 gave 361, 450, 359 and 436 ns; the nominal part then
+    trimmed to 15. At code 15 BAD rises 14 ns later, TAP being about 7 mV
+    closer to the sagging VREF, and the deglitch sets 76 ns later; why the
+    deglitch is that sensitive to BAD's timing after a step is not found.
+    Open: the deglitch's set after a supply step, and assert_delay at every
+    code at ss_cold.
