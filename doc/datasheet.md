@@ -112,10 +112,11 @@ sim`). The spread that mismatch adds is in the results table
 ![power-up ramps](ramps.png)
 
 VDD and RST_N on the 0 to 3.6 V ramps in 10 us and 1 ms at tt (the ramp
-bench). RST_N stays low from 1.0 V; on the 1 ms ramp it is released 12 mV
-above the static rising threshold (3.4 us after VDD crosses it). On the
+bench). RST_N stays low from 1.0 V; on the 1 ms ramp it is released 6.7 mV
+above the static rising threshold (1.9 us after VDD crosses it). On the
 10 us ramp the release waits for the reference to start and REF_OK's
-hold-off to pass, about 150 us; VDD is held at 3.6 V meanwhile.
+hold-off to pass, 126 us after VDD crosses the threshold; VDD is held at
+3.6 V meanwhile (make plots, build/plots/ramp_tt).
 
 ![step and droop](step_droop.png)
 
