@@ -631,3 +631,29 @@ command's single-bench run on the schematic.
     deglitch is that sensitive to BAD's timing after a step is not found.
     Open: the deglitch's set after a supply step, and assert_delay at every
     code at ss_cold.
+
+## CI time
+
+65. **The planted hysteresis fault took 923 s at ss_cold (faults check; CI
+    on a clean clone of cc94418, 37 min in all).** With the hysteresis
+    switch driven by the inverse of BAD (tests/faults/hysteresis_inverted.patch),
+    the comparator chatters while VDD lies between its two thresholds: at
+    tt BAD toggled 567 times, in ns pulses, over the 47 us from VDD 2.609 to
+    2.572 V, and the function deck went on through the chatter to the end
+    of its 3.8 ms triangle. The row's figure is decided at RST_N's first
+    rise after its first fall; the lock names it function.hyst_mv, so the
+    row keeps the function deck. Fix: benches/run_function.spi runs the
+    deck with ngspice stops (at RST_N's release after 1 ms, at its fall and
+    at its next rise) and ends it there. A stop and its resume leave the
+    time points as in one uninterrupted run (bit-identical at ss_cold), so
+    the figures are unchanged on the core of cc94418: hysteresis 67.516,
+    63.673, 68.345 mV and falling threshold 2.5493, 2.5256, 2.5803 V at tt,
+    ss_cold, ff_hot (signoff sim function, one corner at a time). The clean
+    deck took 29, 37, 35 s before and 24, 31, 27 s after; the planted fault
+    is caught at every corner in 110, 173, 84 s against 309, 607, 267 s
+    (signoff sim on the planted copy). At ss_cold and ff_hot the log shows
+    "Too many iterations without convergence" from the operating point's
+    gmin stepping at the first stop; it is no error and the figures read
+    as before. tests/test_measures.py runs the run file on synthetic
+    signals: it must end at the first rise, in a chatter and after a late
+    release; a missing crossing must fail.

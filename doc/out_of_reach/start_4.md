@@ -1,7 +1,8 @@
 # Start: M_C as four 50 um devices
 
-One attempt at starting the reference core faster, on the core as it is now
-(rows ramp_release_10us and startup_10us). The analysis is in start_1.md.
+One attempt at starting the reference core faster, the start work of
+doc/failures.md 56 (rows ramp_release_10us and startup_10us). The analysis is
+in start_1.md.
 
 | | |
 |---|---|
