@@ -190,7 +190,8 @@ run outside CI.
        The range has since been narrowed to -9.4..+10.1 % for a reference
        spread of about 1.3 % (R12).
      - vth_fall_mismatch; make ref-mc.
-     - RUN_R3 sigma(VREF)/mean 1.31 % at 27 C over 300 samples, within
+     - Met: no untrimmable run, 96 of 96 within 2.482..2.518 V (signoff
+       run, spec check, on 33b87f8). sigma(VREF)/mean 1.31 % at 27 C over 300 samples, within
        the 1.5 % budget (was 5.52, and 11.1 before that; R17); no sample
        crosses more than once at -40, 27 or 105 C (make ref-mc).
    * - R4
@@ -424,7 +425,10 @@ Review of the corners, layout, model and logic landings, and of the next work (R
        (N9).
      - vth_fall_mismatch; make ref-mc; block benches divider_dc,
        divider_hys and divider_step at tt, ss_cold and ff_hot; logic_bench.
-     - RUN_R12 The divider on the narrowed range: ratios within 56 ppm of the table
+     - Met: 96 of 96 runs within 2.482..2.518 V (signoff run, spec check,
+       on 33b87f8; the core of doc/failures.md 62); make trim-mc, 48 more
+       samples at every corner, 288 of 288 within 2.479..2.519 V. The
+       divider on the narrowed range: ratios within 56 ppm of the table
        with HYS = 0 (with HYS = 1 the switch's R_on, 1.2..2.1 % of R_HYS,
        adds up to 614 ppm), TAP within 3.5 mV of final 20 ns after the 3.3 -> 2.3 V step
        at every code (was 4.7), a trimmed part's hysteresis 47.5..71.1 mV
@@ -528,8 +532,9 @@ Review of the reference-start landing (R15 to R17)
        (change, run, figure; the analysis in start_1.md), from
        doc/failures.md 5, 28, 42, 55 and 56.
      - signoff run (spec).
-     - ramp_release_10us and startup_10us reported unmet and out of reach
-       (RUN_R16).
+     - ramp_release_10us and startup_10us reported unmet and recorded as
+       out of reach on doc/out_of_reach/start_*.md (signoff run, spec
+       check, on 33b87f8; 930..968 mV and 88..99 %).
    * - R17
      - The spread is amplified by the loop: sigma(VREF) 5.5 %.
      - L
@@ -546,8 +551,11 @@ Review of the reference-start landing (R15 to R17)
        make trim-mc.
      - sigma(VREF) 1.31 % over 300 samples (make ref-mc), 1.33 % from the
        shares; t_ok 539 us, t99 567 us (was 557, 611); sag 66/60/72 mV (was
-       72/68/79); 30 of 30 samples cross once at ss -40 C.
-       RUN_R17
+       72/68/79); 30 of 30 samples cross once at ss -40 C (make
+       ref-forced). vth_fall_mismatch met: 96 of 96 within 2.482..2.518 V
+       (signoff run, spec check, on 33b87f8); make trim-mc 288 of 288
+       within 2.479..2.519 V. Every row met before stays met;
+       ramp_release_1ms 6.2..7.1 mV (was 11.1..12.7).
 
 Crossings
 ---------

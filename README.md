@@ -36,60 +36,66 @@ TRIM4..0->| hi-po taps,|
 
 ## Results now
 
-From `signoff run signoff/kudmon.toml` on commit a304519 (31 min on 8 cores
-beside other runs, SIGNOFF OPEN: everything that fails is in
-signoff/pending): the reference core is its extracted layout, the other
-blocks are schematic; the model rows compare the model with that circuit;
-step and droop run with the code that the production trim returns for the
-corner's own 27 C reading. The corners are tt (3.3 V, 27 C), ss_cold (ss,
-2.7 V, -40 C, high R and C) and ff_hot (ff, 3.6 V, 105 C, low R and C). Rows
-not met are listed, with their reasons, in signoff/pending, which `make
-test` prints.
+From the spec check of `signoff run signoff/kudmon.toml` on commit 33b87f8
+(53 min on 8 cores beside other runs; every row that fails is in
+signoff/pending; its faults check was stopped, and the clean-clone CI run
+of the final commit runs the whole of it): the reference core is its
+extracted layout, the other blocks are schematic; the model rows compare
+the model with that circuit; step and droop run with the code that the
+production trim returns for the corner's own 27 C reading. The corners are
+tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff,
+3.6 V, 105 C, low R and C). Rows not met are listed, with their reasons, in
+signoff/pending, which `make test` prints.
 
 | row (limit) | extracted core, over the corners | state |
 |---|---|---|
-| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.526..2.580 V (tt 2.549 V) | met |
-| hysteresis (35..85 mV) | 63.7..68.3 mV | met |
-| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.495..2.522 V | met |
-| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 90 of 96 runs within 2.465..2.537 V; 6 give no figure, their readings outside the trim range | open |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 237..364 ns (364 at ss_cold) | met |
-| assert_delay_fast (stretch, 200 ns) | 237..364 ns | missed (stretch) |
+| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.567..2.604 V (tt 2.583 V) | met |
+| hysteresis (35..85 mV) | 63.0..65.4 mV | met |
+| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.495..2.517 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 96 of 96 runs within 2.482..2.518 V | met |
+| assert_delay: 3.3 -> 2.3 V step (500 ns) | 232..348 ns (348 at ss_cold) | met |
+| assert_delay_fast (stretch, 200 ns) | 232..348 ns | missed (stretch) |
 | droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
 | inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
 | droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.848..2.863 V | met |
 | ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 0.022..0.047 | met |
-| ramp_release_1ms (-25..25 mV) | 11.1..12.7 mV, 3.1..3.5 us after the crossing | met |
-| ramp_release_10us (-25..180 mV) | 951..1007 mV, 79..345 us after the crossing | open: out of reach without a start-up circuit |
-| startup_1ms: VREF within 1 % at 2.45 V (1 %) | 0.59..0.72 % | met |
-| startup_10us (1 %) | 90..98 % | open: out of reach |
-| ref_loop (0.5) | 0.0047..0.0069 | met |
-| idd: supply current at 3.3 V, tt (15 uA) | 10.4 uA | met |
-| model_agreement: model against transistors, code 16 (5 mV) | 0.00002..0.95 mV | met |
-| model_vth, own row: the model's untrimmed threshold, code 16, block decks alone (2.30..2.70 V) | 2.520..2.578 V | met |
+| ramp_release_1ms (-25..25 mV) | 6.2..7.1 mV, 1.7..2.0 us after the crossing | met |
+| ramp_release_10us (-25..180 mV) | 930..968 mV, 80..280 us after the crossing | open: out of reach without a start-up circuit |
+| startup_1ms: VREF within 1 % at 2.45 V (1 %) | 0.28..0.32 % | met |
+| startup_10us (1 %) | 88..99 % | open: out of reach |
+| ref_loop (0.5) | 0.0019..0.0027 | met |
+| idd: supply current at 3.3 V, tt (15 uA) | 10.2 uA | met |
+| model_agreement: model against transistors, code 16 (5 mV) | 0.05..0.65 mV | met |
+| model_vth, own row: the model's untrimmed threshold, code 16, block decks alone (2.30..2.70 V) | 2.564..2.603 V | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
-| flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.00 ns; 0.158 ns | met |
+| flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.09 ns; 0.166 ns | met |
+
+Outside CI, `make trim-mc` ran vth_fall_mismatch with 48 more samples at
+every corner (seeds 1000001..1000048): 288 of 288 runs within
+2.479..2.519 V. The reference's spread is sigma(VREF) 1.31 % at 27 C over
+300 samples (make ref-mc; 5.50 % before doc/failures.md 62).
 
 The two 10 us rows stand on the records that the lock names,
 doc/out_of_reach/start_*.md: one attempt at a faster start each, with the
 analysis in start_1.md; `signoff run signoff/kudmon.toml --only spec`
-reports both unmet and recorded as out of reach. A brown-out held at 1.4 to
-1.7 V at tt releases RST_N early (make brownout; doc/failures.md 53); it is
-on the open list too.
+reports both unmet and recorded as out of reach. The brown-out's own work
+(design review R15) is on the open list too: on this core make brownout
+releases after VDD returns at the levels run, but REF_OK still passes its
+test again at low supply.
 
 The five planted faults are caught: the hysteresis switch driven by the
 inverse of BAD (hysteresis), one unit segment of R_B shorted
-(function_tt: the core keeps no started state), three unit segments of R_G
-shorted (model_vth: the core starts with VREF over 100 mV low, and the
-model's untrimmed threshold reads 2.220..2.312 V, below 2.30 V at tt and
-ff_hot), the trim search's decision
+(function_tt: VREF falls to 0.77..0.87 V), two unit segments of R_G
+shorted (model_vth: the core starts with VREF 142..238 mV low), the trim
+search's decision
 on the unsynchronised bad (logic_bench), and a missing contact on one of
 M_C's four devices in the core's layout (LVS, signoff/ref_core.toml).
 
 signoff/ref_core.toml judges the drawn core alone (`signoff run
-signoff/ref_core.toml`, SIGNOFF PASS): zero DRC errors in the kit's KLayout
-deck and in Magic, an LVS match (222 devices), ref_loop 0.0047..0.0069 on
-the extracted core, and the planted missing-contact fault caught by LVS;
-area 72,380 um^2 (doc/ref_core_layout.png).
+signoff/ref_core.toml`, SIGNOFF PASS on commit 33b87f8): zero DRC errors
+in the kit's KLayout deck and in Magic, an LVS match (199 devices), and the
+planted missing-contact fault caught by LVS; area 66,552 um^2
+(doc/ref_core_layout.png).
 
 The numbers in these tables come from that run (doc/datasheet.md has them
 at each corner); a later `make test` prints fresh ones. The design review's

@@ -223,15 +223,26 @@ which cells/divider.py writes with the netlist):
 
 The hysteresis row is the divider's alone: TAP's step when HYS rises, over
 r_rise, at tt, ss_cold and ff_hot (block bench divider_hys). The range is
-sized for a reference with sigma(VREF) about 1.3 %, which this version does
-not have yet: the current core's is 5.5 % (Not met, vth_fall_mismatch).
+sized for the reference's spread: sigma(VREF) 1.31 % at 27 C over 300
+mismatch samples (make ref-mc, schematic core; VREF 1.200..1.287 V), so
+the range holds the corners and about 4 sigma either way.
 
 The aim lies 10 mV above 2.50 V on purpose. The threshold drifts from 27 C
-with the reference's curvature: 1.5..18.5 mV down at 105 C and -13.7..+0.5
+with the reference's curvature: -17.7..+0.4 mV at 105 C and -11.2..+0.1
 mV at -40 C over the corners (model records, runs/model_records.csv, on the
-current core), so a 27 C aim 10 mV high centres the drift. What the trim leaves is that drift, the
-mismatch part of it (a PTAT-shaped residual, dV (T - T0)/T0 of the error
-trimmed), and the rounding to a code step (0.63 %, about 16 mV).
+current core), so a 27 C aim 10 mV high centres the drift. What the trim
+leaves is that drift, the mismatch part of it (a PTAT-shaped residual:
+0.42 and 0.46 mV of VREF, one sigma, at -40 and 105 C, make ref-mc), and
+the rounding to a code step (0.63 %, about 16 mV).
+
+With mismatch, the threshold after this trim (the trim bench, reference
+core extracted, other blocks schematic, each sample trimmed from its own
+27 C reading):
+
+| run | samples | tt -40 / 105 C | ss_cold -40 / 105 C | ff_hot -40 / 105 C | outside 2.45..2.55 V |
+|---|---|---|---|---|---|
+| vth_fall_mismatch (signoff run, spec check, on 33b87f8; seeds 1..16) | 16 a corner | 2.4981..2.5116 / 2.4920..2.5063 V | 2.5037..2.5181 / 2.4823..2.4973 V | 2.4918..2.5075 / 2.5028..2.5174 V | none of 96 |
+| make trim-mc (seeds 1000001..1000048) | 48 a corner | 2.4951..2.5132 / 2.4888..2.5085 V | 2.5028..2.5187 / 2.4794..2.4990 V | 2.4903..2.5068 / 2.5018..2.5189 V | none of 288 |
 
 ## Trim search in logic
 
@@ -253,9 +264,10 @@ sequence and its results:
 
 ![ref_core layout](ref_core_layout.png)
 
-The reference core (layout/ref_core.py, klayout.db), 239.7 x 302.0 um
-(72,380 um^2 by signoff's LVS), 222 devices: zero DRC errors in the kit's KLayout deck and in
-Magic, LVS match (signoff run signoff/ref_core.toml).
+The reference core (layout/ref_core.py, klayout.db), 211.6 x 314.6 um
+(66,552 um^2 by signoff's LVS), 199 devices: zero DRC errors in the kit's
+KLayout deck and in Magic, LVS match, the missing-contact fault caught
+(signoff run signoff/ref_core.toml on commit 33b87f8: SIGNOFF PASS).
 
 ## Not met
 
@@ -265,15 +277,16 @@ run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
-| vth_fall_mismatch | 6 of 96 runs give no figure; the other 90 lie within 2.4652..2.5374 V (signoff run on a304519, with the earlier trim range) | the 27 C readings of two samples (VREF 16.6 % low, 13 % high) lay outside that range, -14.2..+15.1 % of VREF: the PMOS mirror's spread, sigma(VREF) 5.5 % (make ref-mc, 300 samples, on the core before doc/failures.md 56; 40 samples read 4.13 % before and 4.14 % after), against the plan's 1.5 % (doc/failures.md 42, 52, 56, 57). The range is now -9.4..+10.1 %, sized for a core with sigma(VREF) about 1.3 %: on the current core, parts 9.4..14.2 % low or 10.1..15.1 % high, trimmable before, now lie outside it; the row has not been run on it |
-| ramp_release_10us | 951..1007 mV late, released 79..345 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/failures.md 5, 28, 42, 55, 56) |
-| startup_10us | VREF 90..98 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
-| assert_delay_fast (stretch) | 237..364 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
-| reset held from 1.0 V, after a brown-out (tt) | held 200 us at 1.5 V, RST_N is released 23 us into the level and not pulled low again when VDD returns (make brownout); on the core before doc/failures.md 56 the same held at 1.4 and 1.6 V, and after 1.7 V RST_N was released at about 2.1 V on the way up | VREF sags under TAP before REF_OK falls, or lags TAP on the way up while REF_OK stays high, and the comparator then reads a good supply with no hold-off running (doc/failures.md 53; a cure is in 59, withdrawn) |
+| ramp_release_10us | 930..968 mV late, released 80..280 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/out_of_reach/start_*.md; doc/failures.md 5, 28, 42, 55, 56) |
+| startup_10us | VREF 88..99 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
+| assert_delay_fast (stretch) | 232..348 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| reset held from 1.0 V, after a brown-out | on this core, dips held 200 us at 1.4..1.7 V are released 92..99 us (tt) and 114..142 us (ss_cold) after VDD returns, and 66..67 us at ff_hot for 1.4 and 1.6 V (make brownout); no sweep of levels, shapes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
 
 All but the brown-out row make the release late, never early: on a
 power-up faster than about 1 ms, kudmon keeps RST_N low until its reference
 has started and REF_OK's hold-off has passed, about 150 us after the start
 of a 10 us ramp at tt and about 350 us at ss -40 C, whatever VDD has
-reached by then. The brown-out row releases early: if your supply can sit
-between 1.4 and 1.7 V, do not rely on RST_N alone in this version.
+reached by then. The brown-out row is open: the earlier core released
+early after dips to 1.4..1.7 V at tt, and this one has been run only at
+the levels above; if your supply can sit between 1.4 and 1.7 V, do not
+rely on RST_N alone in this version.
