@@ -45,32 +45,32 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 <!-- results: written by doc/results.py; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| vth_fall | 2.45..2.55 V | 2.5099..2.522 | 2.499..2.5201 | 2.495..2.5087 | met |
-| vth_fall_mismatch | 2.45..2.55 V |  |  |  | error, open (signoff/pending) |
-| function_tt | 2.3..2.7 V | 2.5493 |  |  | met |
-| function | 2.3..2.7 V | 2.5493 | 2.5256 | 2.5803 | met |
-| hysteresis | 35..85 mV | 67.516 | 63.673 | 68.345 | met |
-| assert_delay | <= 500 ns | 313 | 364 | 237 | met |
-| assert_delay_fast | <= 200 ns | 313 | 364 | 237 | missed (stretch) |
-| droop_no_reset | >= 2.07 V | 2.862 | 2.8634 | 2.8482 | met |
-| ramp_held | <= 0.1 | 0.023784..0.027243 | 0.026782..0.047485 | 0.022337..0.023924 | met |
-| ramp_release_10us | -25..180 mV | 982.17 | 1007.5 | 951.03 | error, open (signoff/pending) |
-| ramp_release_1ms | -25..25 mV | 12.38 | 12.713 | 11.148 | met |
-| startup_10us | <= 1.0 % | 98.394 | 96.808 | 90.15 | error, open (signoff/pending) |
-| startup_1ms | <= 1.0 % | 0.72025 | 0.5895 | 0.72291 | met |
-| ref_loop | <= 0.5 | 0.0056192 | 0.0046932 | 0.0068558 | met |
-| idd | <= 15 uA | 10.419 |  |  | met |
-| model_agreement | <= 5 mV | 0.9465 | 0.06328 | 2.13e-05 | met |
+| vth_fall | 2.45..2.55 V | 2.5061..2.5171 | 2.495..2.5162 | 2.4959..2.5083 | met |
+| vth_fall_mismatch | 2.45..2.55 V | 2.492..2.5116 | 2.4823..2.5181 | 2.4918..2.5173 | met |
+| function_tt | 2.3..2.7 V | 2.5833 |  |  | met |
+| function | 2.3..2.7 V | 2.5833 | 2.5674 | 2.6045 | met |
+| hysteresis | 35..85 mV | 64.934 | 63.01 | 65.358 | met |
+| assert_delay | <= 500 ns | 313 | 348 | 232 | met |
+| assert_delay_fast | <= 200 ns | 313 | 348 | 232 | missed (stretch) |
+| droop_no_reset | >= 2.07 V | 2.8624 | 2.8632 | 2.8478 | met |
+| ramp_held | <= 0.1 | 0.023784..0.02749 | 0.026786..0.047291 | 0.022339..0.023457 | met |
+| ramp_release_10us | -25..180 mV | 951.28 | 967.68 | 930.06 | missed, open (signoff/pending) |
+| ramp_release_1ms | -25..25 mV | 6.709 | 7.136 | 6.198 | met |
+| startup_10us | <= 1.0 % | 99.09 | 97.289 | 88.332 | missed, open (signoff/pending) |
+| startup_1ms | <= 1.0 % | 0.2792 | 0.29733 | 0.32255 | met |
+| ref_loop | <= 0.5 | 0.0022397 | 0.0018671 | 0.0027319 | met |
+| idd | <= 15 uA | 10.226 |  |  | met |
+| model_agreement | <= 5 mV | 0.6484 | 0.3946 | 0.04668 | met |
 | logic_bench | <= 0 | 0 |  |  | met |
 | logic_reset | <= 0 | 0 |  |  | met |
 | flow_violations | <= 0 | 0 |  |  | met |
-| flow_setup_slack | >= 0 ns | 10.001 |  |  | met |
-| flow_hold_slack | >= 0 ns | 0.1583 |  |  | met |
+| flow_setup_slack | >= 0 ns | 10.086 |  |  | met |
+| flow_hold_slack | >= 0 ns | 0.1658 |  |  | met |
 | inrange | >= 2.43 V | 2.6991 | 2.7 | 2.6851 | met |
-| droop2 | >= 2.07 V | 2.8624 | 2.8633 | 2.8475 | met |
-| model_vth | 2.3..2.7 V | 2.5463 | 2.5202 | 2.5783 | met |
+| droop2 | >= 2.07 V | 2.8623 | 2.8632 | 2.8477 | met |
+| model_vth | 2.3..2.7 V | 2.5814 | 2.5644 | 2.6033 | met |
 
-Source: signoff run signoff/kudmon.toml on commit a304519 (31 min on 8 cores beside other runs): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
+Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit 4b2531d with an empty HOME (spec 1763 s, faults 217 s, 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD..
 <!-- results: end -->
 
 That run had the earlier trim range, -14.2..+15.1 % of VREF at 0.943 % a
@@ -280,7 +280,7 @@ run (`make brownout`):
 | ramp_release_10us | 930..968 mV late, released 80..280 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/out_of_reach/start_*.md; doc/failures.md 5, 28, 42, 55, 56) |
 | startup_10us | VREF 88..99 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
 | assert_delay_fast (stretch) | 232..348 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
-| reset held from 1.0 V, after a brown-out | on this core, dips held 200 us at 1.4..1.7 V are released 92..99 us (tt) and 114..142 us (ss_cold) after VDD returns, and 66..67 us at ff_hot for 1.4 and 1.6 V (make brownout); no sweep of levels, shapes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
+| reset held from 1.0 V, after a brown-out | on this core, dips held 200 us at 1.4..1.7 V are released 92..99 us (tt) and 114..142 us (ss_cold) after VDD returns, and 66..67 us (ff_hot) (make brownout); no sweep of levels, shapes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
 
 All but the brown-out row make the release late, never early: on a
 power-up faster than about 1 ms, kudmon keeps RST_N low until its reference

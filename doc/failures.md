@@ -657,3 +657,11 @@ command's single-bench run on the schematic.
     as before. tests/test_measures.py runs the run file on synthetic
     signals: it must end at the first rise, in a chatter and after a late
     release; a missing crossing must fail.
+66. **CI took 33.6 min on a clean clone (8 cores, empty HOME, commit
+    4b2531d), against its 30-minute aim.** The faults check fell to 217 s
+    (65), but the spec check took 1763 s: its last 12 minutes were one
+    ngspice run, the ramp deck's 1 ms ramp at ff_hot on the extracted core
+    (steps of at most 0.1 us, 48; trtol = 1, 58), about 22 minutes on its
+    own. Open: that run is the long pole; a deck that steps finely only
+    around RST_N's events, or an end once its figures are decided as in 65,
+    would shorten it. Until then CI runs over 30 minutes.
