@@ -38,8 +38,9 @@ TRIM4..0->| hi-po taps,|
 
 From the spec check of `signoff run signoff/kudmon.toml` on commit 33b87f8
 (53 min on 8 cores beside other runs; every row that fails is in
-signoff/pending; its faults check was stopped, and the clean-clone CI run
-of the final commit runs the whole of it): the reference core is its
+signoff/pending; its faults check was stopped; `.ci/run` on a clean clone
+of 4b2531d ran the whole of it with the same figures, faults 4 of 4, exit 0
+in 33.6 min, over the 30-minute aim, doc/failures.md 66): the reference core is its
 extracted layout, the other blocks are schematic; the model rows compare
 the model with that circuit; step and droop run with the code that the
 production trim returns for the corner's own 27 C reading. The corners are
