@@ -11,8 +11,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
-from kudmon import spice  # noqa: E402
 import blocksim  # noqa: E402
+import refruns  # noqa: E402
 
 CELL = ROOT / "cells" / "ref_core.spice"
 LOADS = ROOT / "benches" / "blocks" / "ref_core_loads.spi"
@@ -145,19 +145,10 @@ def deck(cell, body):
 
 
 def run(folder, corner, text, tag):
-    folder.mkdir(parents=True, exist_ok=True)
+    """One deck in FOLDER/TAG through refruns' runner; the log's text."""
+    (folder / tag).mkdir(parents=True, exist_ok=True)
     full = f"* ref_shares {tag}\n" + blocksim.header(corner, 27, 3.3) + text + ".end\n"
-    (folder / f"{tag}.sp").write_text(full)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    proc = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=1800, env=dict(os.environ, ROOT=str(ROOT)))
-    log = proc.stdout + proc.stderr
-    (folder / f"{tag}.log").write_text(log)
-    bad = [l for l in log.splitlines() if re.match(r"^\s*(error|fatal)\b", l, re.I)
-           or re.search(r"\bfailed\b|aborted|simulation interrupted|timestep too small", l, re.I)]
-    if proc.returncode != 0 or bad:
-        raise SharesError(f"ngspice failed in {folder / tag}.log: {(bad or ['exit %d' % proc.returncode])[0]}")
-    return log
+    return refruns.run_text(folder / tag, full)
 
 
 def read_tagged(log, prefix):
@@ -299,7 +290,7 @@ def main():
                   f"({100 * r[-40] / (nominal[-40] * 1e3):+.2f} %, {100 * r[105] / (nominal[105] * 1e3):+.2f} %)")
             print(f"resid {key}_m40 {r[-40]:.4f}")
             print(f"resid {key}_105 {r[105]:.4f}")
-    except (SharesError, OSError, KeyError, subprocess.TimeoutExpired) as e:
+    except (SharesError, refruns.RunError, OSError, KeyError, subprocess.TimeoutExpired) as e:
         sys.exit(f"ref_shares: {e}")
 
 
