@@ -94,19 +94,28 @@ xmpk  OKB OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=
 xmnk  OKB OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold-off: CH charged by about IB / 10
-* T_hold = C_CH x V_trip / I_CH, about 120 us at tt with IB = 0.1 uA: on a
-* slow ramp REF_OK rises up to 115 us before VREF is within 1 %, and near
-* 1.7 V, 250 us before the rising threshold, so the 1 ms ramp's release is
-* not delayed. Change the hold-off with MPH's W/L (0.42/17) or CH alone.
+* T_hold = C_CH x V_trip / I_CH: 72, 103 and 47 us at tt, ss_cold and
+* ff_hot, 59 us at tt 105 C (block bench deglitch_ok). It outlasts VREF's
+* last 1 % after REF_OK rises on a 10 us ramp (24..52 us, longest when hot).
+* On the 1 ms ramp REF_OK rises by about 2.2 V at every corner (2.05..2.22 V
+* at 105 C, make ref-refok), so the hold-off ends before the rising threshold.
+* (MPH 0.42/17: about IB / 10; CH 23 x 23 um, about 1.1 pF, sets the length)
 xmph  CH  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xch   CH  VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xch   CH  VSS sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * restart: OK low empties CH
 xmnh  CH  OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold-off detector, long (CH rises slowly)
-xmph1 HB1 CH  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold-off detector: CH against an NMOS threshold
+* The trip is a gate voltage to VSS, so a fall of VDD neither moves it nor
+* ends the hold-off, which alone holds a set reset until TRIP follows.
+* (pull-up about 0.4 IB: 58 nA more idle current at tt once the hold-off
+* has ended, block bench deglitch_nobias)
+xmph1 HB1 IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnh1 HB1 CH  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmph2 HB2 HB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnh2 HB2 HB1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* without bias HB1 high, so HOLD high
+xmpz  HB1 BOK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long: HB1 crosses its trip slowly
+xmph2 HB2 HB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnh2 HB2 HB1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * HOLD high while the hold-off runs
 xmph3 HOLD HB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnh3 HOLD HB2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -507,3 +507,73 @@ def test_hold_ignores_below_one_volt_and_finds_the_bump(tmp_path):
 def test_hold_without_a_bump_reads_the_floor(tmp_path):
     f = run(tmp_path, hold_deck(0.02), "measure_hold.spi", ["held_ratio_dead"])
     assert f["held_ratio_dead"] == pytest.approx(0.02, abs=0.005)
+
+
+# --- holdoff: REF_OK's rise, the release, and the hold through an event ------
+
+def holdoff_deck(t_ok, t_rel, t_ev=None, t_win=None, bump=None):
+    """VDD 3.3 V; REF_OK rises at t_ok, RST_N (= k x VDD) is released at t_rel;
+    with t_ev, an event before the end (100 us); bump: (time, k) for a rise of
+    RST_N to k x VDD for 0.2 us."""
+    k = [(0, 0.02), (t_rel - 1e-8, 0.02), (t_rel + 1e-8, 1), (100e-6, 1)]
+    if bump is not None:
+        t_b, k_b = bump
+        k = [p for p in k if p[0] < t_b - 0.1e-6] + [(t_b - 0.1e-6, 0.02), (t_b, k_b),
+                                                      (t_b + 0.1e-6, 0.02)] + [p for p in k if p[0] > t_b + 0.1e-6]
+    return "\n".join([
+        "* span 100u 10n",
+        "vdd vdd 0 3.3",
+        "vk k 0 " + pwl(k), "brst rst_n 0 v='v(k)*v(vdd)'",
+        "brh rh 0 v='v(rst_n) - 0.5*v(vdd)'",
+        "vrok rok 0 " + pwl([(0, -1), (t_ok - 1e-8, -1), (t_ok + 1e-8, 1), (100e-6, 1)]),
+        f"vtev tev 0 {t_ev if t_ev is not None else 1}",
+        f"vtwin twin 0 {t_win if t_win is not None else 1}",
+        "vtend tend 0 100u"])
+
+
+def test_holdoff_plain_power_up_reads_its_times(tmp_path):
+    f = run(tmp_path, holdoff_deck(30e-6, 90e-6), "measure_holdoff.spi", ["t_ok_us", "t_rel_us"])
+    assert f["t_ok_us"] == pytest.approx(30, abs=0.1)
+    assert f["t_rel_us"] == pytest.approx(90, abs=0.1)
+
+
+def test_holdoff_plain_power_up_times_keep_their_order(tmp_path):
+    f = run(tmp_path, holdoff_deck(60e-6, 80e-6), "measure_holdoff.spi", ["t_ok_us", "t_rel_us"])
+    assert f["t_ok_us"] == pytest.approx(60, abs=0.1)
+    assert f["t_rel_us"] == pytest.approx(80, abs=0.1)
+
+
+@pytest.mark.parametrize("k_b", [0.3, 0.6])
+def test_holdoff_known_rise_inside_the_window(tmp_path, k_b):
+    f = run(tmp_path, holdoff_deck(30e-6, 90e-6, 70e-6, 89e-6, bump=(75e-6, k_b)),
+            "measure_holdoff.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(k_b, abs=0.01)
+
+
+def test_holdoff_rises_outside_the_window_are_not_counted(tmp_path):
+    # a rise before the event, and the release itself after the window's end
+    f = run(tmp_path, holdoff_deck(30e-6, 90e-6, 70e-6, 89e-6, bump=(50e-6, 0.8)),
+            "measure_holdoff.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(0.02, abs=0.005)
+
+
+def test_holdoff_release_inside_the_window_reads_one(tmp_path):
+    f = run(tmp_path, holdoff_deck(30e-6, 80e-6, 70e-6, 89e-6), "measure_holdoff.spi", ["held_ratio"])
+    assert f["held_ratio"] == pytest.approx(1, abs=0.01)
+
+
+def test_holdoff_released_before_the_event_gives_no_figure(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, holdoff_deck(30e-6, 60e-6, 70e-6, 89e-6), "measure_holdoff.spi", ["held_ratio"])
+
+
+def test_holdoff_without_a_release_fails(tmp_path):
+    body = holdoff_deck(30e-6, 90e-6).replace("brh rh 0 v='v(rst_n) - 0.5*v(vdd)'", "vrh rh 0 -1")
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, body, "measure_holdoff.spi", ["t_rel_us"])
+
+
+def test_holdoff_without_ref_ok_fails(tmp_path):
+    body = holdoff_deck(30e-6, 90e-6).replace("vrok rok 0 ", "vrok rok 0 -1 ; ")
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, body, "measure_holdoff.spi", ["t_ok_us", "t_rel_us"])

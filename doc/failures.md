@@ -665,3 +665,67 @@ command's single-bench run on the schematic.
     own. Open: that run is the long pole; a deck that steps finely only
     around RST_N's events, or an end once its figures are decided as in 65,
     would shorten it. Until then CI runs over 30 minutes.
+
+## Supply events in the hold-off
+
+67. **A step or a droop to 2.3 V late in the power-up hold-off released
+    RST_N (holdoff row; signoff sim holdoff at tt, ss_cold and ff_hot,
+    trimmed codes 12, 13 and 10).** VDD rises to 3.3 V in 10 us; the
+    specification's 3.3 -> 2.3 V step and its 50 ns droop come at 0.75 and
+    0.9 of the time from REF_OK's rise to the release. Before the fix
+    RST_N/VDD reached 0.92..0.97 after the step and 0.995..1.0 after the
+    droop at every corner, with VDD at 2.3 V below the threshold; after the
+    droop the part left reset for good, before the hold-off had run. Cause:
+    the hold-off ended on an inverter on CH, whose trip scales with VDD.
+    Late in the hold-off CH sat under the trip at 3.3 V and above it at
+    2.3 V, so the fall ended the hold-off at once; with TRIP low the latch
+    was held by OUT and HOLD alone and cleared in about 50 ns, before the
+    comparator and the slow set could set it again. The step, droop and
+    ramp decks had no supply event during the hold-off. Fix: CH against an
+    NMOS threshold (the gate to VSS, pulled up by about 0.4 IB), which a fall
+    of VDD does not move; a PMOS on BOK keeps HOLD high without bias. With
+    CH unchanged the hold-off fell to 60, 86 and 39 us at tt, ss_cold and
+    ff_hot (block bench deglitch_ok; 96, 104 and 78 before), the NMOS
+    threshold being lower and falling with temperature. A 4/1 detector
+    gave 46, 71 and 26 us, shorter when hot than VREF's last 1 % after
+    REF_OK's rise on the 10 us ramp (35..52 us at 105 C, whole monitor):
+    not taken. Chosen: CH at 23 x 23 um, 72, 103 and 47 us (59 us at tt
+    105 C). The rows after it: holdoff_held 0.0042..0.0067 at every corner;
+    the other deglitch block benches read as before, the idle current
+    0.06 uA more at tt (deglitch_nobias).
+
+## REF_OK when hot
+
+68. **The 1 ms release came 137 and 280 mV late at 105 C (row
+    ramp_release_1ms_hot; signoff sim ramptrim at tt and ss_cold, 105 C,
+    trimmed codes 12 and 13).** REF_OK's headroom test (a tap of R_OK at
+    26 of 39 segments against R_OK2) passed at 2.41 V at tt 105 C and
+    2.51 V at ss 105 C, 2.65 V at ss 105 C with low passives (DC sweep of
+    the schematic core), while VREF is within 1 % from 1.77, 1.81 and
+    1.92 V there. The hold-off started only then and ended well above the
+    rising threshold. Cause: OK1 is PTAT (1.64, 2.05, 2.55 V at -40, 27,
+    105 C at tt), so the supply at which it clips rises with temperature
+    faster than the core's own limit; the mirror units of 62 lifted it by
+    another 0.12 V. Attempts, DC sweep up from 1.0 V at tt, ss (both
+    passive corners) and ff at -40, 27 and 105 C:
+    1. The tap at 27, 28 and 29 of 39 segments (sooner with a higher
+       tap): REF_OK at 105 C 2.22..2.54, 2.13..2.44 and 2.05..2.35 V; at
+       27 C 1.89..2.02, 1.82..1.94 and 1.75..1.87 V, against VREF within
+       1 % from 1.68..1.77 V.
+    2. The tap at 31 segments: no headroom test left at 27 C (REF_OK rises
+       with VREF at 0.7 V). Not taken.
+    3. Each replica load on an NMOS diode (R_OK 17 segments, its tap 15 up,
+       R_OK2 12): OK1 1.62..1.85 V from -40 to 105 C, but the pair test
+       then passed at every supply, REF_OK rising at 1.38..1.67 V with
+       VREF at 0.48..1.05 V. Not taken.
+    Chosen: the tap at 29 of 39 segments (attempt 1's third). REF_OK rises
+    at 2.05..2.22 V at 105 C (make ref-refok) and at 2.33..2.37 V over 8
+    mismatch samples at ss 105 C with low passives (was up to 2.70 V);
+    at -40 C as before, 1.59..1.62 V over 8 samples at ss (a VREF 1.3 %
+    low sample among them). With 67's hold-off: ramp_release_1ms_hot
+    6.9 and 7.5 mV; ramp_release_1ms 6.7, 7.2 mV at tt and ss_cold. What
+    it costs: at 27 C REF_OK rises 0.07..0.10 V above the supply where VREF
+    is within 1 % (0.30..0.34 V before), and the low-supply pass of 59
+    widens: at 27 C REF_OK is high from 1.47 to 1.58 V at tt (to 1.49 V
+    before), 1.55 to 1.62 V at ss (none before) and 1.40 to 1.53 V at ff
+    (to 1.45 V before), with VREF just above TAP at its lower end.
