@@ -246,8 +246,11 @@ core extracted, other blocks schematic, each sample trimmed from its own
 
 ## Trim search in logic
 
-If your tester has no fast VDD reading, logic/trim_search.sv finds the same
-code from the comparator's decision BAD: you hold VDD at 2.5022 V, half a
+If your tester has no fast VDD reading, logic/trim_search.sv finds the code
+from the comparator's decision BAD. It finds the same code as kudmon/trim.py
+except at a boundary between two codes, where it may return the neighbour:
+it decides against the fixed tester level, trim.py against the midpoint
+between neighbouring thresholds. You hold VDD at 2.5022 V, half a
 code step below the aim, and it searches for the smallest code whose
 threshold lies above VDD. Every trial starts from BAD = 0, so that each
 decision is a falling threshold. logic/datasheet.md has its ports, the

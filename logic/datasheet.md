@@ -2,8 +2,11 @@
 
 trim_search finds kudmon's 5-bit trim code on the tester: you hold VDD half
 a code step below the trim's aim (2.51 V at 27 C, kudmon/trim.py), and it
-searches for the smallest code whose falling threshold lies above VDD, which
-is the code whose threshold is nearest the aim. It reads the comparator's
+searches for the smallest code whose falling threshold lies above VDD. That
+is the code that kudmon/trim.py returns, except where the part sits at a
+boundary between two codes, where it may return the neighbour: the search
+decides against the fixed tester level, trim.py against the midpoint between
+neighbouring thresholds. It reads the comparator's
 decision BAD and drives the TRIM pins. It is synthesisable SystemVerilog
 (logic/trim_search.sv) for sky130hd.
 
