@@ -5,14 +5,16 @@
 * 3.6 V from the ramp's end to the hold's end
 * (the release window: a late release reads as late as it is at every corner)
 .param t2={tramp + 1m}
-* then the corner's supply, and down at the ramp's slope
+* then the corner's supply, and down at the ramp's slope to 0.6 V
+* (no row looks below 1.0 V; the fall through the last 0.5 V took most of
+* the 1 ms run at ff_hot, at steps of a few ns)
 .param t3={t2 + 20u}
-.param t4={t3 + tramp*vdd/3.6}
+.param t4={t3 + tramp*(vdd - 0.6)/3.6}
 * static rising threshold: 2.2 -> 2.9 V at 1 mV/us
 .param t5={t4 + 40u}
 .param t6={t5 + 1m}
 .param t7={t6 + 700u}
-vsup sup 0 pwl(0 0 {tramp} {3.6 + 0} {t2} {3.6 + 0} {t2 + 10u} {vdd} {t3} {vdd} {t4} 0 {t4 + 20u} 0 {t5} 2.2 {t6} 2.2 {t7} 2.9)
+vsup sup 0 pwl(0 0 {tramp} {3.6 + 0} {t2} {3.6 + 0} {t2 + 10u} {vdd} {t3} {vdd} {t4} 0.6 {t4 + 20u} 0.6 {t5} 2.2 {t6} 2.2 {t7} 2.9)
 brr rr 0 v='v(xdut.rst) - 0.5*v(vdd)'
 vthold thold 0 {t2}
 vtslow tslow 0 {t6}

@@ -97,7 +97,7 @@ xmnk  OKB OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=
 * T_hold = C_CH x V_trip / I_CH: 72, 103 and 47 us at tt, ss_cold and
 * ff_hot, 59 us at tt 105 C (block bench deglitch_ok). It outlasts VREF's
 * last 1 % after REF_OK rises on a 10 us ramp (24..52 us, longest when hot).
-* On the 1 ms ramp REF_OK rises by about 2.2 V at every corner (2.05..2.22 V
+* On the 1 ms ramp REF_OK rises by about 2.1 V at every corner (1.96..2.13 V
 * at 105 C, make ref-refok), so the hold-off ends before the rising threshold.
 * (MPH 0.42/17: about IB / 10; CH 23 x 23 um, about 1.1 pF, sets the length)
 xmph  CH  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42

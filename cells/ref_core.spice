@@ -212,11 +212,9 @@ xro37 o36 o37 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro38 o37 o38 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xro39 o38 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * R_OK2, 23 segments (0.6 R_OK)
-* With headroom OK1's tap at 29 of 39 segments sits 26 % above OK2; as VDD
-* falls OK1, the higher node, clips first and OK2 overtakes the tap. OK1 is
-* PTAT, so that supply rises with temperature faster than the core's own
-* limit: 1.80 V at tt 27 C, 2.05..2.22 V at 105 C (make ref-refok), low
-* enough for the hold-off to end before the 1 ms ramp's rising threshold.
+* With headroom OK1's tap at 26 of 39 segments sits 13 % above OK2; as VDD
+* falls OK1, the higher node, clips first and OK2 overtakes the tap, at a
+* supply that rises with temperature, as the core's own limit does.
 xrq1 ok2 q1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq2 q1 q2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq3 q2 q3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -240,8 +238,16 @@ xrq20 q19 q20 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq21 q20 q21 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq22 q21 q22 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq23 q22 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* OK2 clamp: two NMOS diodes, 4/1 each
+* OK1 and OK2 are PTAT, so without it the test passed at 2.41 V at tt
+* 105 C, where VREF is within 1 % from 1.77 V. The clamp's two thresholds
+* fall as OK2 rises with temperature: it holds OK2 down when hot, where
+* the test then passes at 1.96..2.25 V; it moves the test by 0.02..0.04 V
+* at 27 C and not at all at -40 C (DC sweeps of the schematic core).
+xcla ok2 ok2 cm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclb cm cm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tap of OK1 > OK2: NMOS pair, tail from the bias line (4 units, I_N1)
-xmda na o10 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmda na o13 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb ncp ok2 nt vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct1 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct2 nt nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

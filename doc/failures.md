@@ -700,32 +700,51 @@ command's single-bench run on the schematic.
     ramp_release_1ms_hot; signoff sim ramptrim at tt and ss_cold, 105 C,
     trimmed codes 12 and 13).** REF_OK's headroom test (a tap of R_OK at
     26 of 39 segments against R_OK2) passed at 2.41 V at tt 105 C and
-    2.51 V at ss 105 C, 2.65 V at ss 105 C with low passives (DC sweep of
-    the schematic core), while VREF is within 1 % from 1.77, 1.81 and
-    1.92 V there. The hold-off started only then and ended well above the
-    rising threshold. Cause: OK1 is PTAT (1.64, 2.05, 2.55 V at -40, 27,
-    105 C at tt), so the supply at which it clips rises with temperature
-    faster than the core's own limit; the mirror units of 62 lifted it by
-    another 0.12 V. Attempts, DC sweep up from 1.0 V at tt, ss (both
-    passive corners) and ff at -40, 27 and 105 C:
-    1. The tap at 27, 28 and 29 of 39 segments (sooner with a higher
-       tap): REF_OK at 105 C 2.22..2.54, 2.13..2.44 and 2.05..2.35 V; at
-       27 C 1.89..2.02, 1.82..1.94 and 1.75..1.87 V, against VREF within
-       1 % from 1.68..1.77 V.
-    2. The tap at 31 segments: no headroom test left at 27 C (REF_OK rises
-       with VREF at 0.7 V). Not taken.
-    3. Each replica load on an NMOS diode (R_OK 17 segments, its tap 15 up,
-       R_OK2 12): OK1 1.62..1.85 V from -40 to 105 C, but the pair test
-       then passed at every supply, REF_OK rising at 1.38..1.67 V with
-       VREF at 0.48..1.05 V. Not taken.
-    Chosen: the tap at 29 of 39 segments (attempt 1's third). REF_OK rises
-    at 2.05..2.22 V at 105 C (make ref-refok) and at 2.33..2.37 V over 8
-    mismatch samples at ss 105 C with low passives (was up to 2.70 V);
-    at -40 C as before, 1.59..1.62 V over 8 samples at ss (a VREF 1.3 %
-    low sample among them). With 67's hold-off: ramp_release_1ms_hot
-    6.9 and 7.5 mV; ramp_release_1ms 6.7, 7.2 mV at tt and ss_cold. What
-    it costs: at 27 C REF_OK rises 0.07..0.10 V above the supply where VREF
-    is within 1 % (0.30..0.34 V before), and the low-supply pass of 59
-    widens: at 27 C REF_OK is high from 1.47 to 1.58 V at tt (to 1.49 V
-    before), 1.55 to 1.62 V at ss (none before) and 1.40 to 1.53 V at ff
-    (to 1.45 V before), with VREF just above TAP at its lower end.
+    2.51 V at ss 105 C, 2.65 V at ss 105 C with low passives (DC sweep up
+    from 1.0 V of the schematic core), while VREF is within 1 % from 1.77,
+    1.81 and 1.92 V there. The hold-off started only then and ended well
+    above the rising threshold. Cause: OK1 and OK2 are PTAT (OK1 1.64, 2.05,
+    2.55 V at -40, 27, 105 C at tt), so the supply at which OK1 clips rises
+    with temperature faster than the core's own limit; the mirror units of
+    62 lifted it by another 0.12 V. Attempts, the same DC sweep at tt, ss
+    (both passive corners) and ff at -40, 27 and 105 C:
+    1. The tap at 27, 28 and 29 of 39 segments (sooner with a higher tap):
+       REF_OK at 105 C 2.22..2.54, 2.13..2.44 and 2.05..2.35 V; at 27 C
+       1.89..2.02, 1.82..1.94 and 1.75..1.87 V, against VREF within 1 %
+       from 1.68..1.77 V. The tap at 31 segments left no headroom test at
+       27 C. With 29 segments and 67's hold-off ramp_release_1ms_hot read
+       6.9 and 7.5 mV, but the low-supply pass of 59 widened at 27 C (REF_OK
+       high from 1.47 to 1.58 V at tt, to 1.49 V before; 1.55 to 1.62 V at
+       ss, none before): a brown-out held 200 us at 1.5 V at tt, code 12 or
+       16, kept REF_OK high and released RST_N on VDD's way back, at about
+       2.1 V, 6.8 us before VDD was back at 3.3 V (benches/brownout.sp
+       through signoff sim; with 3 below, 67.5 us after VDD's return,
+       REF_OK falling). Not taken.
+    2. Each replica load on an NMOS diode (R_OK 17 segments, its tap 15
+       up, R_OK2 12): OK1 1.62..1.85 V from -40 to 105 C, but the pair test
+       then passed at every supply, REF_OK rising at 1.38..1.67 V with VREF
+       at 0.48..1.05 V. Not taken.
+    3. Chosen: the tap kept at 26 segments, and OK2 clamped by two stacked
+       NMOS diodes (4/1 each; 2/2 clamped less: 2.19..2.47 V at 105 C). Their
+       thresholds fall as OK2 rises with temperature, so the clamp holds OK2
+       down when hot only: REF_OK rises at 1.96..2.25 V at 105 C (2.25 V at
+       ss with low passives), 1.94..2.08 V at 27 C (1.98..2.11 V before),
+       and as before at -40 C; the low-supply pass of 59 is as before at
+       every point.
+
+## CI time, second round
+
+69. **The 1 ms ramp at ff_hot ran past signoff's 30 minutes (signoff sim
+    ramp at ff_hot on this machine, the tree before 67 and the tree of 67
+    alike; 22 minutes in the CI run of 66).** A copy of the run, stopped
+    after 37 minutes at 3.02 ms of its 4.8, printed ngspice's progress
+    lines: 870 of its 6,200 cover the first 2.8 ms of the deck, the rest
+    the supply's fall through its last 0.5 V to 0 V (2.9..3.02 ms), where
+    the times printed move by about 10 ns. No row looks below 1.0 V on the
+    way down. Fix: the
+    ramp deck falls to 0.6 V instead of 0 V, then rises to 2.2 V as before
+    for the static rising threshold. Every figure of the six ramp runs
+    reads as before within 0.01 mV and 0.0001 (ramp_release_1ms 6.719,
+    7.145, 6.208 mV against 6.709, 7.136, 6.198; held_ratio 0.0238, 0.0268,
+    0.0223 and 0.0283, 0.0473, 0.0235), and the six runs took 6 minutes
+    together (signoff sim ramp, -j 6).
