@@ -106,8 +106,10 @@ failures in doc/failures.md.
 ## Pins
 
 REF_OK is high only when the reference has its current and the headroom it
-needs; after it rises, a hold-off of about 100 us (scaled by the reference's
-own current) must pass before the deglitch may release a set reset. REF_OK
+needs; after it rises, a hold-off must pass before the deglitch may release
+a set reset: 72, 103 and 47 us at tt, ss_cold and ff_hot (block bench
+deglitch_ok, schematic), scaled by the reference's own current. A fall of
+VDD neither ends the hold-off nor clears a reset that it holds. REF_OK
 never asserts reset.
 
 | port | direction | use |

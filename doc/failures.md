@@ -730,7 +730,15 @@ command's single-bench run on the schematic.
        down when hot only: REF_OK rises at 1.96..2.25 V at 105 C (2.25 V at
        ss with low passives), 1.94..2.08 V at 27 C (1.98..2.11 V before),
        and as before at -40 C; the low-supply pass of 59 is as before at
-       every point.
+       every point. make ref-refok: REF_OK at 1.96..2.13 V at 105 C on tt,
+       ss and ff (2.32..2.51 V before), high at 2.45 V at all nine points.
+       With mismatch (8 samples, schematic core): 2.24..2.29 V at ss 105 C
+       with low passives (2.65 V before, nominal); at ss -40 C every sample
+       rises, at 1.58..1.78 V, a VREF 1.3 % low one at 1.61 V. Whole
+       monitor with 67's hold-off: ramp_release_1ms_hot 6.86 and 7.49 mV
+       (signoff sim ramptrim); brown-outs held 200 us at 1.4..1.7 V at tt,
+       code 16, released 67..74 us after VDD's return, REF_OK falling
+       every time.
 
 ## CI time, second round
 
