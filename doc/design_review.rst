@@ -8,7 +8,8 @@ plan (C1, C2), the review of the first whole-circuit landing (R1..R10) and the
 review of the third version of the plan (V1..V5), the findings of the
 model and logic landing (M1..M5) and the review of the corners, layout,
 model and logic landings and of the next work (R11..R14, N1..N3, N9) and the
-review of the reference-start landing (R15..R17) follow in
+review of the reference-start landing (R15..R17) and the findings on the
+hold-off and on REF_OK when hot (R18, R19) follow in
 the same form. The
 table keeps each finding, its fix, the test or run that covers it, and that
 run's result now.
@@ -64,23 +65,24 @@ run outside CI.
        (code 23, tt), settled within 16.7 ns of the edge's start (block
        bench divider_step, every code, on the trim range of -9.4..+10.1 %;
        -4.7, +3.5, +1.9 mV and 19.5 ns on the earlier range). assert_ns
-       248..359 ns (signoff run).
+       248..354 ns (signoff run on b4e8def).
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
      - L
      - Compensated divider: MIMs to VDD, to the hysteresis complement and to
        the code bits' complements, every fourth tap held (27.2 pF).
      - step and droop rows.
-     - Met: assert_ns 248..359 ns, rst_min_v 2.848..2.863 V (signoff run).
+     - Met: assert_ns 248..354 ns, rst_min_v 2.848..2.864 V (signoff run
+       on b4e8def).
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
      - L
      - Asymmetric deglitch: starved set (plus a resistor path that tracks
        VDD), clear in 2..4 ns.
      - ramp.release_mv at 10 us; droop.
-     - Out of reach with the start-up-free core: 951..1007 mV, released
-       79..345 us after the crossing, when the hold-off ends (signoff run
-       with the deck of R11; R1). Pending.
+     - Out of reach with the start-up-free core: 930..968 mV, released
+       50..248 us after the crossing, when the hold-off ends (signoff run
+       on b4e8def; R1). Pending.
    * - DR6
      - Comparator headroom at ss -40 C with the pair's VGS magnitude 1.12 V.
      - L
@@ -198,20 +200,22 @@ run outside CI.
      - Release needs a reference that has current and headroom.
      - B
      - REF_OK: replica legs, a headroom test (a tap of R_OK against a second
-       replica load) and VREF above a threshold; hold-off about 100 us;
-       gates only the release (doc/failures.md 30, 31, 40, 41).
+       replica load, clamped when hot, R19) and VREF above a threshold;
+       hold-off 47..103 us (R18); gates only the release (doc/failures.md
+       30, 31, 40, 41, 67, 68).
      - make ref-refok; ramp rows; inrange row.
-     - REF_OK high at 2.45 V at all nine points, rises at 80.7..88.1 % of
+     - REF_OK high at 2.45 V at all nine points, rises at 70.0..88.1 % of
        its settled current (make ref-refok); inrange met, 2.685..2.700 V
-       (signoff run).
+       (signoff run on b4e8def).
    * - R5
      - Assertion at ss_cold is the comparator and the deglitch.
      - B
      - Native degenerated comparator load, a second stage matched to it,
        tail 8 x IB; deglitch set budgeted at 2.3 V.
      - step.assert_ns at every corner.
-     - Met: 248..359 ns, 359 ns at ss_cold (signoff run); comparator 122 ns
-       at 53 mV at ss_cold (block bench comparator_delay).
+     - Met: 248..354 ns, 354 ns at ss_cold (signoff run on b4e8def),
+       328..358 ns at ss_cold over codes 12..17 (step deck, signoff sim);
+       comparator 122 ns at 53 mV at ss_cold (block bench comparator_delay).
    * - R6
      - The step bench cannot see a reset that releases again.
      - L
@@ -556,6 +560,34 @@ Review of the reference-start landing (R15 to R17)
        (signoff run, spec check, on 33b87f8); make trim-mc 288 of 288
        within 2.479..2.519 V. Every row met before stays met;
        ramp_release_1ms 6.2..7.1 mV (was 11.1..12.7).
+
+Hold-off and REF_OK when hot (R18, R19)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 4 24 18 20
+
+   * - Id
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+     - Result now
+   * - R18
+     - A step or droop to 2.3 V late in the power-up hold-off releases
+       RST_N: the detector's trip followed VDD.
+     - B
+     - CH against an NMOS threshold to VSS.
+     - holdoff_held.
+     - Met: 0.0042..0.0067 (signoff run on b4e8def).
+   * - R19
+     - 1 ms ramp released 137..280 mV late at 105 C: the PTAT headroom test
+       passed at 2.41..2.51 V.
+     - B
+     - OK2 clamped by two NMOS diodes, on only when hot.
+     - ramp_release_1ms_hot; make ref-refok.
+     - Met: 6.9, 7.5 mV (signoff run on b4e8def).
 
 Crossings
 ---------

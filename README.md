@@ -36,53 +36,58 @@ TRIM4..0->| hi-po taps,|
 
 ## Results now
 
-From the spec check of `signoff run signoff/kudmon.toml` on commit 33b87f8
-(53 min on 8 cores beside other runs; every row that fails is in
-signoff/pending; its faults check was stopped; `.ci/run` on a clean clone
-of 4b2531d ran the whole of it with the same figures, faults 4 of 4, exit 0
-in 33.6 min, over the 30-minute aim, doc/failures.md 66): the reference core is its
-extracted layout, the other blocks are schematic; the model rows compare
-the model with that circuit; step and droop run with the code that the
-production trim returns for the corner's own 27 C reading. The corners are
-tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high R and C) and ff_hot (ff,
-3.6 V, 105 C, low R and C). Rows not met are listed, with their reasons, in
-signoff/pending, which `make test` prints.
+From `signoff run signoff/kudmon.toml` inside `.ci/run` on a clean clone
+of commit b4e8def with an empty HOME (8 cores; spec check 2123 s, faults
+4 of 4 in 416 s; exit 0 in 43.4 min, over the 30-minute aim,
+doc/failures.md 69): the reference core is its extracted layout, the other
+blocks are schematic; the model
+rows compare the model with that circuit; the rows marked trimmed run with
+the code that the production trim returns for the corner's own 27 C
+reading. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
+R and C) and ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are
+listed, with their reasons, in signoff/pending, which `make test` prints.
 
 | row (limit) | extracted core, over the corners | state |
 |---|---|---|
-| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.567..2.604 V (tt 2.583 V) | met |
-| hysteresis (35..85 mV) | 63.0..65.4 mV | met |
-| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.495..2.517 V | met |
-| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 96 of 96 runs within 2.482..2.518 V | met |
-| assert_delay: 3.3 -> 2.3 V step (500 ns) | 232..348 ns (348 at ss_cold) | met |
-| assert_delay_fast (stretch, 200 ns) | 232..348 ns | missed (stretch) |
-| droop_no_reset: RST_N min (2.07 V) | 2.848..2.863 V | met |
+| function_tt, function: untrimmed falling threshold, code 16 (2.30..2.70 V) | 2.567..2.605 V (tt 2.583 V) | met |
+| hysteresis (35..85 mV) | 63.1..65.2 mV | met |
+| vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.4965..2.5171 V | met |
+| vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 96 of 96 runs within 2.484..2.518 V | met |
+| assert_delay: 3.3 -> 2.3 V step, trimmed (500 ns) | 248..354 ns (354 at ss_cold, code 13); at ss_cold 328..358 ns over codes 12..17 (step deck, signoff sim) | met |
+| assert_delay_fast (stretch, 200 ns) | 248..354 ns; up to 358 ns at ss_cold over codes 12..17 | missed (stretch) |
+| droop_no_reset: RST_N min, trimmed (2.07 V) | 2.848..2.864 V | met |
 | inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
 | droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.848..2.863 V | met |
+| holdoff_held, own row: the step and the droop late in the power-up hold-off, trimmed, RST_N/VDD (0.1) | 0.0042..0.0067 | met |
 | ramp_held: RST_N/VDD from 1.0 V, 10 us and 1 ms (0.1) | 0.022..0.047 | met |
 | ramp_release_1ms (-25..25 mV) | 6.2..7.1 mV, 1.7..2.0 us after the crossing | met |
-| ramp_release_10us (-25..180 mV) | 930..968 mV, 80..280 us after the crossing | open: out of reach without a start-up circuit |
-| startup_1ms: VREF within 1 % at 2.45 V (1 %) | 0.28..0.32 % | met |
+| ramp_release_1ms_hot, own row: 1 ms ramp at 105 C, tt and ss_cold, trimmed (-25..25 mV) | 6.9..7.5 mV | met |
+| ramp_release_10us (-25..180 mV) | 930..968 mV, 50..248 us after the crossing | open: out of reach without a start-up circuit |
+| startup_1ms: VREF within 1 % at 2.45 V (1 %) | 0.26..0.30 % | met |
 | startup_10us (1 %) | 88..99 % | open: out of reach |
 | ref_loop (0.5) | 0.0019..0.0027 | met |
-| idd: supply current at 3.3 V, tt (15 uA) | 10.2 uA | met |
-| model_agreement: model against transistors, code 16 (5 mV) | 0.05..0.65 mV | met |
+| idd: supply current at 3.3 V, tt (15 uA) | 10.3 uA | met |
+| model_agreement: model against transistors, code 16 (5 mV) | 0.17..0.92 mV | met |
 | model_vth, own row: the model's untrimmed threshold, code 16, block decks alone (2.30..2.70 V) | 2.564..2.603 V | met |
 | logic_bench, logic_reset: failed checks, unknown outputs (0) | 0, 0 | met |
 | flow_violations (0); flow_setup_slack, flow_hold_slack (>= 0 ns) | 0; 10.09 ns; 0.166 ns | met |
 
 Outside CI, `make trim-mc` ran vth_fall_mismatch with 48 more samples at
-every corner (seeds 1000001..1000048): 288 of 288 runs within
-2.479..2.519 V. The reference's spread is sigma(VREF) 1.31 % at 27 C over
+every corner (seeds 1000001..1000048) on the tree before the hold-off and
+REF_OK changes of doc/failures.md 67 and 68, which touch neither VREF nor
+the threshold's path (the two devices added to the core do move each
+sample's draws): 288 of 288 runs within 2.479..2.519 V; it has not been
+rerun since. The reference's spread is sigma(VREF) 1.31 % at 27 C over
 300 samples (make ref-mc; 5.50 % before doc/failures.md 62).
 
 The two 10 us rows stand on the records that the lock names,
 doc/out_of_reach/start_*.md: one attempt at a faster start each, with the
 analysis in start_1.md; `signoff run signoff/kudmon.toml --only spec`
 reports both unmet and recorded as out of reach. The brown-out's own work
-(design review R15) is on the open list too: on this core make brownout
-releases after VDD returns at the levels run, but REF_OK still passes its
-test again at low supply.
+(design review R15) is on the open list too: at code 16, make brownout
+releases after VDD returns at every level run (1.4..2.0 V), but at tt with
+the trimmed code (12) a dip held at 1.4 V releases RST_N during the dip,
+and REF_OK still passes its test again at low supply.
 
 The five planted faults are caught: the hysteresis switch driven by the
 inverse of BAD (hysteresis), one unit segment of R_B shorted
@@ -93,9 +98,9 @@ on the unsynchronised bad (logic_bench), and a missing contact on one of
 M_C's four devices in the core's layout (LVS, signoff/ref_core.toml).
 
 signoff/ref_core.toml judges the drawn core alone (`signoff run
-signoff/ref_core.toml`, SIGNOFF PASS on commit 33b87f8): zero DRC errors
-in the kit's KLayout deck and in Magic, an LVS match (199 devices), and the
-planted missing-contact fault caught by LVS; area 66,552 um^2
+signoff/ref_core.toml` in the same `.ci/run`, SIGNOFF PASS): zero DRC
+errors in the kit's KLayout deck and in Magic, an LVS match (201 devices),
+and the planted missing-contact fault caught by LVS; area 66,404 um^2
 (doc/ref_core_layout.png).
 
 The numbers in these tables come from that run (doc/datasheet.md has them

@@ -45,56 +45,45 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 <!-- results: written by doc/results.py; do not edit by hand -->
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| vth_fall | 2.45..2.55 V | 2.5061..2.5171 | 2.495..2.5162 | 2.4959..2.5083 | met |
-| vth_fall_mismatch | 2.45..2.55 V | 2.492..2.5116 | 2.4823..2.5181 | 2.4918..2.5173 | met |
-| function_tt | 2.3..2.7 V | 2.5833 |  |  | met |
-| function | 2.3..2.7 V | 2.5833 | 2.5674 | 2.6045 | met |
-| hysteresis | 35..85 mV | 64.934 | 63.01 | 65.358 | met |
-| assert_delay | <= 500 ns | 313 | 348 | 232 | met |
-| assert_delay_fast | <= 200 ns | 313 | 348 | 232 | missed (stretch) |
-| droop_no_reset | >= 2.07 V | 2.8624 | 2.8632 | 2.8478 | met |
-| ramp_held | <= 0.1 | 0.023784..0.02749 | 0.026786..0.047291 | 0.022339..0.023457 | met |
-| ramp_release_10us | -25..180 mV | 951.28 | 967.68 | 930.06 | missed, open (signoff/pending) |
-| ramp_release_1ms | -25..25 mV | 6.709 | 7.136 | 6.198 | met |
-| startup_10us | <= 1.0 % | 99.09 | 97.289 | 88.332 | missed, open (signoff/pending) |
-| startup_1ms | <= 1.0 % | 0.2792 | 0.29733 | 0.32255 | met |
-| ref_loop | <= 0.5 | 0.0022397 | 0.0018671 | 0.0027319 | met |
-| idd | <= 15 uA | 10.226 |  |  | met |
-| model_agreement | <= 5 mV | 0.6484 | 0.3946 | 0.04668 | met |
+| vth_fall | 2.45..2.55 V | 2.5061..2.5171 | 2.4974..2.5163 | 2.4965..2.5083 | met |
+| vth_fall_mismatch | 2.45..2.55 V | 2.4912..2.5092 | 2.4842..2.5183 | 2.4907..2.5154 | met |
+| function_tt | 2.3..2.7 V | 2.5831 |  |  | met |
+| function | 2.3..2.7 V | 2.5831 | 2.5673 | 2.6045 | met |
+| hysteresis | 35..85 mV | 65.199 | 63.072 | 65.116 | met |
+| assert_delay | <= 500 ns | 267 | 354 | 248 | met |
+| assert_delay_fast | <= 200 ns | 267 | 354 | 248 | missed (stretch) |
+| droop_no_reset | >= 2.07 V | 2.8624 | 2.8636 | 2.8482 | met |
+| ramp_held | <= 0.1 | 0.023784..0.028317 | 0.026775..0.047291 | 0.022342..0.023485 | met |
+| ramp_release_10us | -25..180 mV | 951.28 | 967.68 | 930.07 | missed, open (signoff/pending) |
+| ramp_release_1ms | -25..25 mV | 6.719 | 7.145 | 6.208 | met |
+| startup_10us | <= 1.0 % | 99.087 | 97.291 | 88.293 | missed, open (signoff/pending) |
+| startup_1ms | <= 1.0 % | 0.28009 | 0.29789 | 0.25577 | met |
+| ref_loop | <= 0.5 | 0.0022398 | 0.0018671 | 0.0027319 | met |
+| idd | <= 15 uA | 10.256 |  |  | met |
+| model_agreement | <= 5 mV | 0.3772 | 0.9184 | 0.1651 | met |
 | logic_bench | <= 0 | 0 |  |  | met |
 | logic_reset | <= 0 | 0 |  |  | met |
 | flow_violations | <= 0 | 0 |  |  | met |
 | flow_setup_slack | >= 0 ns | 10.086 |  |  | met |
 | flow_hold_slack | >= 0 ns | 0.1658 |  |  | met |
 | inrange | >= 2.43 V | 2.6991 | 2.7 | 2.6851 | met |
-| droop2 | >= 2.07 V | 2.8623 | 2.8632 | 2.8477 | met |
+| droop2 | >= 2.07 V | 2.8624 | 2.8632 | 2.8477 | met |
+| holdoff_held | <= 0.1 | 0.0053559 | 0.0042139 | 0.0067082 | met |
+| ramp_release_1ms_hot | -25..25 mV | 6.857 | 7.492 |  | met |
 | model_vth | 2.3..2.7 V | 2.5814 | 2.5644 | 2.6033 | met |
 
-Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit 4b2531d with an empty HOME (spec 1763 s, faults 217 s, 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD..
+Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit b4e8def with an empty HOME (spec 2123 s, faults 416 s, 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
-That run had the earlier trim range, -14.2..+15.1 % of VREF at 0.943 % a
-code. The range is now -9.4..+10.1 % at 0.629 % a code (Production trim);
-the rows that use the trimmed code (vth_fall, vth_fall_mismatch,
-assert_delay, droop_no_reset) have not been rerun through `signoff run` on
-it; the rows at code 16 keep that code's ratio, which did not move. What was
-rerun on it: logic_bench and logic_reset (0, 0; signoff sim logic,
-LOW_TOP 4), the flow (Trim search in logic), and the plots below (make
-plots), whose runs give:
-
-| figure, trimmed code, no mismatch | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| trim code from the 27 C reading | 14 | 15 | 12 |
-| vth_fall at -40, -10, 27, 60, 105 C | 2.5021..2.5139 V | 2.4841..2.5060 V | 2.5028..2.5177 V |
-| assert_delay, 3.3 -> 2.3 V step | 309 ns | 450 ns | not run |
-| droop_no_reset, RST_N min | 2.86 V | not run | not run |
-
-At ss_cold the step's delay depends on the code: the step deck through
-`signoff sim` at ss_cold gives 361, 450, 359 and 436 ns at codes 14, 15, 16
-and 17. At code 15 BAD rises 14 ns later than at code 16 (TAP's overdrive
-against the sagging VREF is about 7 mV smaller) and the deglitch then sets
-76 ns later; the earlier plots' 364 ns was at code 16. The nominal ss_cold
-part keeps 50 ns of the 500 ns limit.
+The rows that use the trimmed code (vth_fall, vth_fall_mismatch,
+assert_delay, droop_no_reset, holdoff_held, ramp_release_1ms_hot) run with
+the code that the production trim returns for the corner's own 27 C reading
+(benches/trimmed.py): 12, 13 and 10 at tt, ss_cold and ff_hot without
+mismatch. The assertion delay at ss_cold depends a little on the code: the
+step deck through `signoff sim` at ss_cold gives 358, 354, 347, 339, 329
+and 328 ns at codes 12 to 17 (reference core extracted, other blocks
+schematic). On the core before doc/failures.md 62 the same deck gave 361,
+450, 359 and 436 ns at codes 14 to 17 (64).
 
 ## Main curves
 
@@ -115,7 +104,7 @@ VDD and RST_N on the 0 to 3.6 V ramps in 10 us and 1 ms at tt (the ramp
 bench). RST_N stays low from 1.0 V; on the 1 ms ramp it is released 6.7 mV
 above the static rising threshold (1.9 us after VDD crosses it). On the
 10 us ramp the release waits for the reference to start and REF_OK's
-hold-off to pass, 126 us after VDD crosses the threshold; VDD is held at
+hold-off to pass, 94 us after VDD crosses the threshold; VDD is held at
 3.6 V meanwhile (make plots, build/plots/ramp_tt).
 
 ![step and droop](step_droop.png)
@@ -174,7 +163,8 @@ long RST_N stays low once VDD is back depends on whether the dip took
 REF_OK down:
 
 - REF_OK stays high: RST_N is released on the way up, near the rising
-  threshold (a little above it while VREF recovers).
+  threshold, or later while VREF recovers (93 us after VDD is back from
+  1.7 V at ss_cold).
 - REF_OK falls: the hold-off restarts when REF_OK rises again, so RST_N
   stays low for about the hold-off's length after VDD is back.
 
@@ -186,16 +176,22 @@ stays there 200 us and rises to 3.3 V in 10 us; code 16, RST_N into
 
 | brown-out to | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 2.0 V | -3.5 us, REF_OK stays high | -3.9 us, REF_OK stays high | 60.2 us, REF_OK falls |
-| 1.5 V | -186.9 us: released 23 us into the 1.5 V level (Not met) | 170.5 us, REF_OK falls | 62.7 us, REF_OK falls |
+| 2.0 V | -3.7 us, REF_OK stays high | -3.9 us, REF_OK stays high | -3.5 us, REF_OK stays high |
+| 1.7 V | 66.9 us, REF_OK falls | 92.6 us, REF_OK stays high | 39.4 us, REF_OK falls |
+| 1.6 V | 67.3 us, REF_OK falls | 93.3 us, REF_OK falls | 39.8 us, REF_OK falls |
+| 1.5 V | 67.5 us, REF_OK falls | 112.8 us, REF_OK falls | 40.2 us, REF_OK falls |
+| 1.4 V | 74.4 us, REF_OK falls | 120.8 us, REF_OK falls | 40.5 us, REF_OK falls |
 
-Source: `make brownout` (benches/brownout.sp through `signoff sim` at tt,
-ss_cold and ff_hot, vlow = 2.0 and 1.5 V); reference core extracted from
-build/ref_core.gds, divider, comparator, deglitch and output stage
-schematic. On the reference core before its start was made faster (doc/failures.md 56), `make brownout BROWNOUT_CORNERS=tt
-BROWNOUT_LEVELS=1.3,1.4,1.6,1.7,1.8` gave 108.4 us at 1.3 V and 90.4 us
-at 1.8 V (REF_OK falls), and a release during or just after the brown-out
-from 1.4 to 1.7 V (Not met); that sweep was not repeated on this core.
+Source: `make brownout` with BROWNOUT_LEVELS=1.4,1.5,1.6,1.7,2.0
+(benches/brownout.sp through `signoff sim` at tt, ss_cold and ff_hot);
+reference core extracted from build/ref_core.gds, divider, comparator,
+deglitch and output stage schematic. A release at -3.5..-3.9 us comes 6 us
+into the 10 us rising edge, above the rising threshold.
+
+These are at code 16. At the code that the production trim gives the
+nominal tt part (12), the same deck at tt releases RST_N during a dip to
+1.4 V, 18 us into the level, while VDD is still at 1.4 V (Not met); dips to
+1.5, 1.6 and 1.7 V release 67.0..67.5 us after VDD is back, REF_OK falling.
 
 ## Production trim
 
@@ -241,8 +237,8 @@ core extracted, other blocks schematic, each sample trimmed from its own
 
 | run | samples | tt -40 / 105 C | ss_cold -40 / 105 C | ff_hot -40 / 105 C | outside 2.45..2.55 V |
 |---|---|---|---|---|---|
-| vth_fall_mismatch (signoff run, spec check, on 33b87f8; seeds 1..16) | 16 a corner | 2.4981..2.5116 / 2.4920..2.5063 V | 2.5037..2.5181 / 2.4823..2.4973 V | 2.4918..2.5075 / 2.5028..2.5174 V | none of 96 |
-| make trim-mc (seeds 1000001..1000048) | 48 a corner | 2.4951..2.5132 / 2.4888..2.5085 V | 2.5028..2.5187 / 2.4794..2.4990 V | 2.4903..2.5068 / 2.5018..2.5189 V | none of 288 |
+| vth_fall_mismatch (signoff run inside .ci/run on b4e8def; seeds 1..16) | 16 a corner | 2.4982..2.5092 / 2.4912..2.5035 V | 2.5029..2.5183 / 2.4842..2.4990 V | 2.4908..2.5052 / 2.5013..2.5154 V | none of 96 |
+| make trim-mc (seeds 1000001..1000048; the tree before doc/failures.md 67, 68) | 48 a corner | 2.4951..2.5132 / 2.4888..2.5085 V | 2.5028..2.5187 / 2.4794..2.4990 V | 2.4903..2.5068 / 2.5018..2.5189 V | none of 288 |
 
 ## Trim search in logic
 
@@ -267,10 +263,11 @@ sequence and its results:
 
 ![ref_core layout](ref_core_layout.png)
 
-The reference core (layout/ref_core.py, klayout.db), 211.6 x 314.6 um
-(66,552 um^2 by signoff's LVS), 199 devices: zero DRC errors in the kit's
+The reference core (layout/ref_core.py, klayout.db), 211.6 x 313.9 um
+(66,404 um^2 by signoff's LVS), 201 devices: zero DRC errors in the kit's
 KLayout deck and in Magic, LVS match, the missing-contact fault caught
-(signoff run signoff/ref_core.toml on commit 33b87f8: SIGNOFF PASS).
+(signoff run signoff/ref_core.toml inside .ci/run on b4e8def: SIGNOFF
+PASS).
 
 ## Not met
 
@@ -280,16 +277,16 @@ run (`make brownout`):
 
 | row | figure | reason |
 |---|---|---|
-| ramp_release_10us | 930..968 mV late, released 80..280 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/out_of_reach/start_*.md; doc/failures.md 5, 28, 42, 55, 56) |
+| ramp_release_10us | 930..968 mV late, released 50..248 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/out_of_reach/start_*.md; doc/failures.md 5, 28, 42, 55, 56) |
 | startup_10us | VREF 88..99 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
-| assert_delay_fast (stretch) | 232..348 ns against 200 ns | the deglitch's set time (about 130..200 ns) and the comparator's delay |
-| reset held from 1.0 V, after a brown-out | on this core, dips held 200 us at 1.4..1.7 V are released 92..99 us (tt) and 114..142 us (ss_cold) after VDD returns, and 66..67 us (ff_hot) (make brownout); no sweep of levels, shapes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
+| assert_delay_fast (stretch) | 248..354 ns against 200 ns (signoff run); at ss_cold 328..358 ns over codes 12..17 (step deck, signoff sim) | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| reset held from 1.0 V, after a brown-out | at tt with the trimmed code (12), a dip held 200 us at 1.4 V releases RST_N during the dip, 18 us into the level; at code 16 (make brownout) dips held 200 us at 1.4..1.7 V release 67..74 us (tt), 93..121 us (ss_cold) and 39..41 us (ff_hot) after VDD returns; no sweep of levels, shapes, codes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
 
 All but the brown-out row make the release late, never early: on a
 power-up faster than about 1 ms, kudmon keeps RST_N low until its reference
-has started and REF_OK's hold-off has passed, about 150 us after the start
-of a 10 us ramp at tt and about 350 us at ss -40 C, whatever VDD has
-reached by then. The brown-out row is open: the earlier core released
-early after dips to 1.4..1.7 V at tt, and this one has been run only at
-the levels above; if your supply can sit between 1.4 and 1.7 V, do not
+has started and REF_OK's hold-off has passed, about 100 us after the start
+of a 10 us ramp at tt and about 260 us at ss -40 C (signoff run), whatever VDD has
+reached by then. The brown-out row is open: at tt, trimmed, a dip to
+1.4 V releases RST_N while VDD is still at 1.4 V, and only the levels
+above have been run; if your supply can sit between 1.4 and 1.7 V, do not
 rely on RST_N alone in this version.

@@ -630,7 +630,10 @@ command's single-bench run on the schematic.
     closer to the sagging VREF, and the deglitch sets 76 ns later; why the
     deglitch is that sensitive to BAD's timing after a step is not found.
     Open: the deglitch's set after a supply step, and assert_delay at every
-    code at ss_cold.
+    code at ss_cold. On the core of 62, with 67 and 68, the same deck at
+    ss_cold gives 358, 354, 347, 339, 329 and 328 ns at codes 12 to 17
+    (signoff sim): the jump at code 15 does not show there; why it showed on
+    the earlier core is still not found.
 
 ## CI time
 
@@ -755,4 +758,9 @@ command's single-bench run on the schematic.
     reads as before within 0.01 mV and 0.0001 (ramp_release_1ms 6.719,
     7.145, 6.208 mV against 6.709, 7.136, 6.198; held_ratio 0.0238, 0.0268,
     0.0223 and 0.0283, 0.0473, 0.0235), and the six runs took 6 minutes
-    together (signoff sim ramp, -j 6).
+    together (signoff sim ramp, -j 6). CI on a clean clone of b4e8def
+    still ran 43.4 min (spec check 2123 s, faults 416 s), over the
+    30-minute aim: the spec check's runs add up to about 15,700 s on 8
+    cores, 7,200 s of it the trim bench's 105 runs and 1,130 s the two new
+    rows' benches (holdoff, ramptrim); no run is a long pole any more (the
+    longest, about 6.5 min, are the step, inrange and ramp runs). Open.
