@@ -6,8 +6,8 @@
 * (the release window: a late release reads as late as it is at every corner)
 .param t2={tramp + 1m}
 * then the corner's supply, and down at the ramp's slope to 0.6 V
-* (no row looks below 1.0 V; the fall through the last 0.5 V took most of
-* the 1 ms run at ff_hot, at steps of a few ns)
+* (no row looks below 1.0 V; ngspice crawls through the last 0.5 V at
+* ff_hot, at steps of about 10 ns)
 .param t3={t2 + 20u}
 .param t4={t3 + tramp*(vdd - 0.6)/3.6}
 * static rising threshold: 2.2 -> 2.9 V at 1 mV/us

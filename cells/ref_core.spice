@@ -239,11 +239,12 @@ xrq21 q20 q21 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq22 q21 q22 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrq23 q22 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * OK2 clamp: two NMOS diodes, 4/1 each
-* OK1 and OK2 are PTAT, so without it the test passed at 2.41 V at tt
-* 105 C, where VREF is within 1 % from 1.77 V. The clamp's two thresholds
-* fall as OK2 rises with temperature: it holds OK2 down when hot, where
-* the test then passes at 1.96..2.25 V; it moves the test by 0.02..0.04 V
-* at 27 C and not at all at -40 C (DC sweeps of the schematic core).
+* OK1 and OK2 are PTAT, so the test's supply rises with temperature faster
+* than the core's own limit (VREF is within 1 % from 1.77 V at tt 105 C).
+* The clamp's two thresholds fall as OK2 rises with temperature: it holds
+* OK2 down when hot, where the test passes at 1.96..2.25 V; it moves the
+* test by 0.02..0.04 V at 27 C and not at all at -40 C (DC sweeps of the
+* schematic core).
 xcla ok2 ok2 cm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclb cm cm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tap of OK1 > OK2: NMOS pair, tail from the bias line (4 units, I_N1)
