@@ -38,7 +38,8 @@ TRIM4..0->| hi-po taps,|
 
 From `signoff run signoff/kudmon.toml` inside `.ci/run` on a clean clone
 of commit b4e8def with an empty HOME (8 cores; spec check 2123 s, faults
-4 of 4 in 416 s; exit 0 in 43.4 min, over the 30-minute aim,
+4 of 4 in 416 s; exit 0 in 43.4 min; a second clean-clone run, of
+8c5f2e3, gave the same figures in 32.7 min; both over the 30-minute aim,
 doc/failures.md 69): the reference core is its extracted layout, the other
 blocks are schematic; the model
 rows compare the model with that circuit; the rows marked trimmed run with

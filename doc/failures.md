@@ -763,4 +763,6 @@ command's single-bench run on the schematic.
     30-minute aim: the spec check's runs add up to about 15,700 s on 8
     cores, 7,200 s of it the trim bench's 105 runs and 1,130 s the two new
     rows' benches (holdoff, ramptrim); no run is a long pole any more (the
-    longest, about 6.5 min, are the step, inrange and ramp runs). Open.
+    longest, about 6.5 min, are the step, inrange and ramp runs). A second
+    clean-clone run, of 8c5f2e3 (docs and tests after b4e8def), gave the
+    same figures in 32.7 min (spec check 1610 s, faults 290 s). Open.
