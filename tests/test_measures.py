@@ -247,6 +247,15 @@ def test_step_held_with_a_bump_below_the_limit_keeps_its_figure(tmp_path):
     assert f["assert_ns"] == pytest.approx(450, abs=3)
 
 
+def test_step_edge_at_1ms_with_points_closer_than_1ns(tmp_path):
+    # the deck's own edge time, and a point 0.2 ns before the crossing (rt = 0.2)
+    rt = [(0, 1), (1000.4554e-6, 1), (1000.4562e-6, 0.2), (1000.4574e-6, -1), (1030e-6, -1)]
+    body = "\n".join(["* span 1030u 20n", "vrh rh 0 1", "vrt rt 0 " + pwl(rt),
+                      "vtev tev 0 1000u", "vtend tend 0 1030u"])
+    f = run(tmp_path, body, "measure_step.spi", ["assert_ns"])
+    assert f["assert_ns"] == pytest.approx(456.4, abs=0.05)
+
+
 # --- droop: lowest RST_N ----------------------------------------------------
 
 def test_droop_known_minimum(tmp_path):
