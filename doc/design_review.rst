@@ -9,10 +9,9 @@ review of the third version of the plan (V1..V5), the findings of the
 model and logic landing (M1..M5) and the review of the corners, layout,
 model and logic landings and of the next work (R11..R14, N1..N3, N9) and the
 review of the reference-start landing (R15..R17) and the findings on the
-hold-off and on REF_OK when hot (R18, R19) follow in
-the same form. The
-table keeps each finding, its fix, the test or run that covers it, and that
-run's result now.
+hold-off, on REF_OK when hot and on the step deck's time step (R18..R20)
+follow in the same form. The table keeps each finding, its fix, the test or
+run that covers it, and that run's result now.
 
 Severity: B blocks a locked row as planned; L likely misses a row; M margin.
 Runs: "signoff run" is ``signoff run signoff/kudmon.toml`` (the reference core
@@ -65,15 +64,15 @@ run outside CI.
        (code 23, tt), settled within 16.7 ns of the edge's start (block
        bench divider_step, every code, on the trim range of -9.4..+10.1 %;
        -4.7, +3.5, +1.9 mV and 19.5 ns on the earlier range). assert_ns
-       248..354 ns (signoff run on b4e8def).
+       248..451 ns (step deck at the trimmed codes, signoff sim).
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
      - L
      - Compensated divider: MIMs to VDD, to the hysteresis complement and to
        the code bits' complements, every fourth tap held (27.2 pF).
      - step and droop rows.
-     - Met: assert_ns 248..354 ns, rst_min_v 2.848..2.864 V (signoff run
-       on b4e8def).
+     - Met: assert_ns 248..451 ns (step deck at the trimmed codes, signoff
+       sim), rst_min_v 2.848..2.864 V (signoff run on b4e8def).
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
      - L
@@ -213,8 +212,8 @@ run outside CI.
      - Native degenerated comparator load, a second stage matched to it,
        tail 8 x IB; deglitch set budgeted at 2.3 V.
      - step.assert_ns at every corner.
-     - Met: 248..354 ns, 354 ns at ss_cold (signoff run on b4e8def),
-       328..358 ns at ss_cold over codes 12..17 (step deck, signoff sim);
+     - Met: 248..451 ns, 451 ns at ss_cold (step deck at the trimmed
+       codes, signoff sim), 432..456 ns at ss_cold over codes 12..17;
        comparator 122 ns at 53 mV at ss_cold (block bench comparator_delay).
    * - R6
      - The step bench cannot see a reset that releases again.
@@ -222,9 +221,9 @@ run outside CI.
      - Step held 30 us; no figure if RST_N rises above VDD/10 again.
      - tests/test_measures.py; step at every corner.
      - Met at every corner (signoff run). At ss_cold with 16 mismatch
-       samples: assert_ns 328..414 ns, none released again within 30 us;
-       readings 2.215..2.672 V, codes 9..28 (signoff sim step, ss_cold,
-       16 samples).
+       samples: assert_ns 397.6..470.8 ns, none released again within
+       30 us; readings 2.486..2.648 V, codes 7..18 (signoff sim step,
+       ss_cold, 16 samples).
    * - R7
      - The power-down window opens on its own threshold crossing.
      - B
@@ -561,8 +560,8 @@ Review of the reference-start landing (R15 to R17)
        within 2.479..2.519 V. Every row met before stays met;
        ramp_release_1ms 6.2..7.1 mV (was 11.1..12.7).
 
-Hold-off and REF_OK when hot (R18, R19)
----------------------------------------
+Hold-off, REF_OK when hot, the step's time step (R18..R20)
+----------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -588,6 +587,13 @@ Hold-off and REF_OK when hot (R18, R19)
      - OK2 clamped by two NMOS diodes, on only when hot.
      - ramp_release_1ms_hot; make ref-refok.
      - Met: 6.9, 7.5 mV (signoff run on b4e8def).
+   * - R20
+     - The step deck's 20 ns time step read assert_ns about 90 ns short at
+       ss_cold.
+     - M
+     - Steps of 0.5 ns over the edge.
+     - step; a copy at 0.25 ns (signoff sim).
+     - Halving moves it 0.03 ns at most (tt, ss_cold, ff_hot).
 
 Crossings
 ---------

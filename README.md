@@ -54,8 +54,8 @@ listed, with their reasons, in signoff/pending, which `make test` prints.
 | hysteresis (35..85 mV) | 63.1..65.2 mV | met |
 | vth_fall: after trim (aim 2.51 V at 27 C), at -40/27/105 C (2.45..2.55 V) | 2.4965..2.5171 V | met |
 | vth_fall_mismatch: 16 samples, -40 and 105 C (2.45..2.55 V) | 96 of 96 runs within 2.484..2.518 V | met |
-| assert_delay: 3.3 -> 2.3 V step, trimmed (500 ns) | 248..354 ns (354 at ss_cold, code 13); at ss_cold 328..358 ns over codes 12..17 (step deck, signoff sim) | met |
-| assert_delay_fast (stretch, 200 ns) | 248..354 ns; up to 358 ns at ss_cold over codes 12..17 | missed (stretch) |
+| assert_delay: 3.3 -> 2.3 V step, trimmed (500 ns) | 248..451 ns (451 at ss_cold, code 13); at ss_cold 432..456 ns over codes 12..17 (step deck, signoff sim) | met |
+| assert_delay_fast (stretch, 200 ns) | 248..451 ns; up to 456 ns at ss_cold over codes 12..17 | missed (stretch) |
 | droop_no_reset: RST_N min, trimmed (2.07 V) | 2.848..2.864 V | met |
 | inrange, own row: 3.6 -> 2.7 V step, RST_N min (2.43 V) | 2.685..2.700 V | met |
 | droop2, own row: two droops 1 us apart, RST_N min (2.07 V) | 2.848..2.863 V | met |

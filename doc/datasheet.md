@@ -80,10 +80,12 @@ assert_delay, droop_no_reset, holdoff_held, ramp_release_1ms_hot) run with
 the code that the production trim returns for the corner's own 27 C reading
 (benches/trimmed.py): 12, 13 and 10 at tt, ss_cold and ff_hot without
 mismatch. The assertion delay at ss_cold depends a little on the code: the
-step deck through `signoff sim` at ss_cold gives 358, 354, 347, 339, 329
-and 328 ns at codes 12 to 17 (reference core extracted, other blocks
-schematic). On the core before doc/failures.md 62 the same deck gave 361,
-450, 359 and 436 ns at codes 14 to 17 (64).
+step deck through `signoff sim` at ss_cold gives 456, 451, 445, 441, 436
+and 432 ns at codes 12 to 17 (reference core extracted, other blocks
+schematic). If you budget the reset's latency, count on up to 475 ns at
+ss_cold: the slowest code leaves 44 ns of the 500 ns limit, and with
+mismatch 16 samples give 398..471 ns (the step bench through `signoff sim`
+at ss_cold, 16 samples, each at its own trimmed code, 7 to 18).
 
 ## Main curves
 
@@ -279,7 +281,7 @@ run (`make brownout`):
 |---|---|---|
 | ramp_release_10us | 930..968 mV late, released 50..248 us after the 10 us ramp crosses the rising threshold | out of reach without a start-up circuit: the reference starts on the native's zero-VGS current (doc/out_of_reach/start_*.md; doc/failures.md 5, 28, 42, 55, 56) |
 | startup_10us | VREF 88..99 % off when VDD first reaches 2.45 V on the 10 us ramp | the same start |
-| assert_delay_fast (stretch) | 248..354 ns against 200 ns (signoff run); at ss_cold 328..358 ns over codes 12..17 (step deck, signoff sim) | the deglitch's set time (about 130..200 ns) and the comparator's delay |
+| assert_delay_fast (stretch) | 248..451 ns against 200 ns (signoff run); at ss_cold 432..456 ns over codes 12..17 (step deck, signoff sim) | the deglitch's set time (about 130..200 ns) and the comparator's delay |
 | reset held from 1.0 V, after a brown-out | at tt with the trimmed code (12), a dip held 200 us at 1.4 V releases RST_N during the dip, 18 us into the level; at code 16 (make brownout) dips held 200 us at 1.4..1.7 V release 67..74 us (tt), 93..121 us (ss_cold) and 39..41 us (ff_hot) after VDD returns; no sweep of levels, shapes, codes and mismatch has been run | REF_OK still passes its test again at low supply (about 1.4..1.6 V at -40 C, and at 27 C on tt and ff), and its fall does not set the reset: the brown-out's own work is open (design review R15; doc/failures.md 53, 59) |
 
 All but the brown-out row make the release late, never early: on a

@@ -633,7 +633,9 @@ command's single-bench run on the schematic.
     code at ss_cold. On the core of 62, with 67 and 68, the same deck at
     ss_cold gives 358, 354, 347, 339, 329 and 328 ns at codes 12 to 17
     (signoff sim): the jump at code 15 does not show there; why it showed on
-    the earlier core is still not found.
+    the earlier core is still not found. All these figures were read with
+    the step deck's 20 ns step, which 70 shows too coarse; the earlier
+    core was not rerun.
 
 ## CI time
 
@@ -766,3 +768,25 @@ command's single-bench run on the schematic.
     longest, about 6.5 min, are the step, inrange and ramp runs). A second
     clean-clone run, of 8c5f2e3 (docs and tests after b4e8def), gave the
     same figures in 32.7 min (spec check 1610 s, faults 290 s). Open.
+
+## The step deck's time step
+
+70. **The assertion delay read about a quarter short (signoff sim step deck
+    at ss_cold, code 13).** With only the 20 ns maximum step the deck read
+    354 ns. With a corner of a dummy PWL source every 0.5 ns from 0.1 us
+    before the edge to 1 us after it, it reads 450.52 ns, and with a corner
+    every 0.25 ns the same 450.52 ns. At tt, code 12, both give 329.69 ns;
+    at ff_hot, code 10, 248.26 and 248.29 ns. At ss_cold, codes 12 to 17
+    now give 456, 451, 445, 441, 436 and 432 ns: the limit of 500 ns is met
+    with 44 ns to spare, not 146; 16 mismatch samples at ss_cold, each at
+    its own trimmed code, give 397.6..470.8 ns (signoff sim step). Cause:
+    the time step, not the circuit.
+    Fix: the breakpoints in benches/step.sp.
+    A second fault showed with the fine step: at ss_cold, codes 12, 14 and
+    16, and at ff_hot, code 10, the measure gave no figure. meas keeps 7
+    digits, so the assertion's time at 1 ms came rounded to 1 ns; a point
+    just before the crossing, still above VDD/10, lay outside the mask of
+    the points up to the assertion and read as a release after it. Fix:
+    the delay is a trig/targ measure from the edge, and the mask ends at
+    the edge plus that delay; tests/test_measures.py puts a point 0.2 ns
+    before a crossing at 1000.4564 us, which the old measure failed.
