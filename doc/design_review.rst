@@ -64,15 +64,15 @@ run outside CI.
        (code 23, tt), settled within 16.7 ns of the edge's start (block
        bench divider_step, every code, on the trim range of -9.4..+10.1 %;
        -4.7, +3.5, +1.9 mV and 19.5 ns on the earlier range). assert_ns
-       248..451 ns (step deck at the trimmed codes, signoff sim).
+       248..451 ns (signoff run on db01c51).
    * - DR4
      - Step at ss_cold: the uncompensated divider alone takes 80..100 ns.
      - L
      - Compensated divider: MIMs to VDD, to the hysteresis complement and to
        the code bits' complements, every fourth tap held (27.2 pF).
      - step and droop rows.
-     - Met: assert_ns 248..451 ns (step deck at the trimmed codes, signoff
-       sim), rst_min_v 2.848..2.864 V (signoff run on b4e8def).
+     - Met: assert_ns 248..451 ns, rst_min_v 2.848..2.864 V (signoff run
+       on db01c51).
    * - DR5
      - Release on the 10 us ramp about 230 mV late at ss_cold.
      - L
@@ -212,8 +212,8 @@ run outside CI.
      - Native degenerated comparator load, a second stage matched to it,
        tail 8 x IB; deglitch set budgeted at 2.3 V.
      - step.assert_ns at every corner.
-     - Met: 248..451 ns, 451 ns at ss_cold (step deck at the trimmed
-       codes, signoff sim), 432..456 ns at ss_cold over codes 12..17;
+     - Met: 248..451 ns, 451 ns at ss_cold (signoff run on db01c51),
+       432..456 ns at ss_cold over codes 12..17 (step deck, signoff sim);
        comparator 122 ns at 53 mV at ss_cold (block bench comparator_delay).
    * - R6
      - The step bench cannot see a reset that releases again.

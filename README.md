@@ -37,12 +37,11 @@ TRIM4..0->| hi-po taps,|
 ## Results now
 
 From `signoff run signoff/kudmon.toml` inside `.ci/run` on a clean clone
-of commit b4e8def with an empty HOME (8 cores; spec check 2123 s, faults
-4 of 4 in 416 s; exit 0 in 43.4 min; a second clean-clone run, of
-8c5f2e3, gave the same figures in 32.7 min; both over the 30-minute aim,
-doc/failures.md 69): the reference core is its extracted layout, the other
-blocks are schematic; the model
-rows compare the model with that circuit; the rows marked trimmed run with
+of commit db01c51 with an empty HOME (8 cores; spec check 3297 s, faults
+4 of 4 in 528 s; exit 0 in 65.4 min, with `make plots` running beside it
+for its first 42 minutes; over the 30-minute aim, doc/failures.md 69):
+the reference core is its extracted layout, the other blocks are
+schematic; the model rows compare the model with that circuit; the rows marked trimmed run with
 the code that the production trim returns for the corner's own 27 C
 reading. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
 R and C) and ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are

@@ -50,8 +50,8 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 | function_tt | 2.3..2.7 V | 2.5831 |  |  | met |
 | function | 2.3..2.7 V | 2.5831 | 2.5673 | 2.6045 | met |
 | hysteresis | 35..85 mV | 65.199 | 63.072 | 65.116 | met |
-| assert_delay | <= 500 ns | 267 | 354 | 248 | met |
-| assert_delay_fast | <= 200 ns | 267 | 354 | 248 | missed (stretch) |
+| assert_delay | <= 500 ns | 329.69 | 450.52 | 248.26 | met |
+| assert_delay_fast | <= 200 ns | 329.69 | 450.52 | 248.26 | missed (stretch) |
 | droop_no_reset | >= 2.07 V | 2.8624 | 2.8636 | 2.8482 | met |
 | ramp_held | <= 0.1 | 0.023784..0.028317 | 0.026775..0.047291 | 0.022342..0.023485 | met |
 | ramp_release_10us | -25..180 mV | 951.28 | 967.68 | 930.07 | missed, open (signoff/pending) |
@@ -72,7 +72,7 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 | ramp_release_1ms_hot | -25..25 mV | 6.857 | 7.492 |  | met |
 | model_vth | 2.3..2.7 V | 2.5814 | 2.5644 | 2.6033 | met |
 
-Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit b4e8def with an empty HOME (spec 2123 s, faults 416 s, 8 cores): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
+Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit db01c51 with an empty HOME (spec 3297 s, faults 528 s, 8 cores, with make plots at -j 2 running beside it for its first 42 minutes): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
 The rows that use the trimmed code (vth_fall, vth_fall_mismatch,
