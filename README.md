@@ -37,9 +37,10 @@ TRIM4..0->| hi-po taps,|
 ## Results now
 
 From `signoff run signoff/kudmon.toml` inside `.ci/run` on a clean clone
-of commit db01c51 with an empty HOME (8 cores; spec check 3297 s, faults
-4 of 4 in 528 s; exit 0 in 65.4 min, with `make plots` running beside it
-for its first 42 minutes; over the 30-minute aim, doc/failures.md 69):
+of commit 8106016 with an empty HOME (8 cores, nothing else running;
+spec check 2683 s, faults 4 of 4 in 666 s; exit 0 in 57.0 min, over the
+30-minute aim, doc/failures.md 69, 70; an earlier run, of db01c51, gave
+the same figures):
 the reference core is its extracted layout, the other blocks are
 schematic; the model rows compare the model with that circuit; the rows marked trimmed run with
 the code that the production trim returns for the corner's own 27 C

@@ -72,7 +72,7 @@ from Icarus and OpenROAD. Each cell spans the row's runs at that corner
 | ramp_release_1ms_hot | -25..25 mV | 6.857 | 7.492 |  | met |
 | model_vth | 2.3..2.7 V | 2.5814 | 2.5644 | 2.6033 | met |
 
-Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit db01c51 with an empty HOME (spec 3297 s, faults 528 s, 8 cores, with make plots at -j 2 running beside it for its first 42 minutes): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
+Source: signoff run signoff/kudmon.toml inside .ci/run on a clean clone of commit 8106016 with an empty HOME (spec 2683 s, faults 666 s, 8 cores, nothing else running): reference core extracted from build/ref_core.gds, divider, comparator, deglitch and output stage schematic; model_agreement and model_vth are the model against and beside that circuit; logic and flow rows from Icarus and OpenROAD.
 <!-- results: end -->
 
 The rows that use the trimmed code (vth_fall, vth_fall_mismatch,

@@ -790,3 +790,9 @@ command's single-bench run on the schematic.
     the delay is a trig/targ measure from the edge, and the mask ends at
     the edge plus that delay; tests/test_measures.py puts a point 0.2 ns
     before a crossing at 1000.4564 us, which the old measure failed.
+    Cost: in CI on a clean clone of 8106016, alone on the machine, each
+    step run took 8.1..8.6 min (its step deck 7.4..8.0 min), against about
+    6.5 min before; CI took 57.0 min (spec check 2683 s). The faults check,
+    which runs no step deck, took 666 s there against 290 and 416 s in the
+    runs of 69, so this machine's speed varies by about that much from run
+    to run. Open: CI time (69).
