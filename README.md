@@ -40,11 +40,10 @@ From `signoff run signoff/kudmon.toml` inside `.ci/run` on a clean clone
 of commit 8106016 with an empty HOME (8 cores, nothing else running;
 spec check 2683 s, faults 4 of 4 in 666 s; exit 0 in 57.0 min, over the
 30-minute aim, doc/failures.md 69, 70; an earlier run, of db01c51, gave
-the same figures):
-the reference core is its extracted layout, the other blocks are
-schematic; the model rows compare the model with that circuit; the rows marked trimmed run with
-the code that the production trim returns for the corner's own 27 C
-reading. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
+the same figures): the reference core is its extracted layout, the other
+blocks are schematic; the model rows compare the model with that circuit;
+the rows marked trimmed run with the code that the production trim
+returns for the corner's own 27 C reading. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
 R and C) and ff_hot (ff, 3.6 V, 105 C, low R and C). Rows not met are
 listed, with their reasons, in signoff/pending, which `make test` prints.
 
